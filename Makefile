@@ -1,0 +1,66 @@
+# ----------------------------------------------------------------
+# Makefile    dome-spike build, main job and tests
+# ----------------------------------------------------------------
+
+SHELL     := /bin/bash
+PDK_ROOT  ?= /opt/pdk
+PYTHON    ?= python3
+XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+BUILD     := build
+CELLS     := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS  := $(CELLS:%=$(BUILD)/xschem/%.spice)
+CONFIGS   := $(wildcard signoff/*.toml)
+
+.PHONY: all setup netlists rtl main test signoff clean
+
+all: netlists rtl
+
+# ---------------------------------------------------------------- python packages
+setup:
+	@$(PYTHON) -c 'import pytest, matplotlib' 2>/dev/null || \
+	    $(PYTHON) -m pip install -q pytest matplotlib
+
+# ---------------------------------------------------------------- schematics
+netlists: $(NETLISTS)
+
+$(BUILD)/xschem/%.spice: cells/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
+	    -o $(abspath $(@D)) --netlist_filename $(@F) $< >$(@D)/$*.log 2>&1
+	@test -s $@ || { cat $(@D)/$*.log; echo "xschem wrote no netlist for $*"; exit 1; }
+
+# ---------------------------------------------------------------- controller
+# The column benches run column_ctrl through d_cosim as a verilated shared
+# object. The shim orders ports by width, and the rig expects din, dout_a,
+# dout_b in that order, so the build checks it.
+COSIM := $(BUILD)/cosim/column_ctrl_cosim.so
+
+rtl: $(COSIM)
+
+$(COSIM): rtl/column_ctrl.sv benches/column_ctrl_cosim.v
+	rm -rf $(@D) && mkdir -p $(@D)
+	cd $(@D) && ngspice -b vlnggen ../../benches/column_ctrl_cosim.v ../../rtl/column_ctrl.sv >vlnggen.log 2>&1 \
+	    || { cat vlnggen.log; exit 1; }
+	@grep -o 'VL_[A-Z0-9]*(&[a-z_]*' $(@D)/column_ctrl_cosim_obj_dir/Vlng.h | tr '\n' ' ' \
+	    | grep -q 'VL_IN(&din VL_OUT(&dout_a VL_OUT(&dout_b' \
+	    || { echo "column_ctrl_cosim: unexpected port order in Vlng.h"; exit 1; }
+	@test -s $@
+
+# ---------------------------------------------------------------- main job
+# One frame of the whole column at the typical corner, and its plot.
+main: all setup
+	signoff sim signoff/dome_spike.toml column --corner tt --out $(BUILD)/main
+	$(PYTHON) doc/plot_frame.py $(BUILD)/main doc/column_frame_tt.png
+
+# ---------------------------------------------------------------- sign-off and tests
+signoff: all
+	@for config in $(CONFIGS); do \
+	    case $$config in *.limits.toml) continue;; esac; \
+	    signoff run $$config || exit 1; \
+	done
+
+test: all setup
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf $(BUILD)

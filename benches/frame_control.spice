@@ -1,0 +1,54 @@
+* ----------------------------------------------------------------
+* frame_control.spice    one frame of the column rig, measured
+* ----------------------------------------------------------------
+* Needs t_stop, frame_length, half_periph and write_frame, passed with .csparam.
+
+*---------------------------------------------------------------- Control
+.control
+save v(reset) v(xcol.tap) v(vdd_pix) v(event_valid) v(event_addr3) v(event_addr2) v(event_addr1) v(event_addr0)
++ v(req_row0) v(req_row1) v(req_row2) v(req_row3) v(req_row4) v(req_row5) v(req_row6) v(req_row7)
++ v(req_row8) v(req_row9) v(req_row10) v(req_row11) v(req_row12) v(req_row13) v(req_row14) v(req_row15)
++ v(pd_k0) v(pd_k1) v(pd_k2) v(pd_k3) v(pd_k4) v(pd_k5) v(pd_k6) v(pd_k7)
++ v(pd_k8) v(pd_k9) v(pd_k10) v(pd_k11) v(pd_k12) v(pd_k13) v(pd_k14) v(pd_k15)
++ v(pd_a0) v(pd_a1) v(pd_a2) v(pd_a3) v(pd_a4) v(pd_a5) v(pd_a6) v(pd_a7)
++ v(pd_a8) v(pd_a9) v(pd_a10) v(pd_a11) v(pd_a12) v(pd_a13) v(pd_a14) v(pd_a15)
++ i(vpd0) i(vpd1) i(vpd2) i(vpd3) i(vpd4) i(vpd5) i(vpd6) i(vpd7)
++ i(vpd8) i(vpd9) i(vpd10) i(vpd11) i(vpd12) i(vpd13) i(vpd14) i(vpd15) i(vcint)
+
+* one frame from the fall of reset
+tran 0.2u $&t_stop 0 1u
+meas tran t_frame when v(reset)=$&half_periph fall=1
+let t_end  = t_frame + frame_length
+let t_look = t_end - 50u
+let t_mid  = t_frame + frame_length / 2
+meas tran v_tap avg v(xcol.tap) from=$&t_frame to=$&t_mid
+meas tran v_pix avg v(vdd_pix) from=$&t_frame to=$&t_mid
+foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  meas tran t_fire$row when v(req_row$row)=$&half_periph rise=1 from=$&t_frame
+  meas tran v_anode$row avg v(pd_a$row) from=$&t_look to=$&t_end
+  meas tran i_anode$row avg i(vpd$row) from=$&t_look to=$&t_end
+end
+
+* integrating nodes and requests, for the frame plot
+if write_frame > 0
+  linearize v(pd_k0) v(pd_k1) v(pd_k2) v(pd_k3) v(pd_k4) v(pd_k5) v(pd_k6) v(pd_k7) v(pd_k8) v(pd_k9) v(pd_k10) v(pd_k11) v(pd_k12) v(pd_k13) v(pd_k14) v(pd_k15) v(req_row0) v(req_row1) v(req_row2) v(req_row3) v(req_row4) v(req_row5) v(req_row6) v(req_row7) v(req_row8) v(req_row9) v(req_row10) v(req_row11) v(req_row12) v(req_row13) v(req_row14) v(req_row15) v(xcol.tap) v(reset)
+  set wr_singlescale
+  set wr_vecnames
+  wrdata frame.txt all
+  setplot tran1
+end
+
+* readout events, for the post script
+linearize v(event_valid) v(event_addr3) v(event_addr2) v(event_addr1) v(event_addr0)
+set wr_singlescale
+set wr_vecnames
+wrdata events.txt v(event_valid) v(event_addr3) v(event_addr2) v(event_addr1) v(event_addr0)
+
+* C_int of the replica, at this corner. The AC run comes last because the
+* controller's Icarus run can serve only the first analysis, and the replica
+* does not depend on it.
+setplot tran1
+ac lin 1 1k 1k
+let c_int = -imag(i(vcint)) / (2 * pi * 1k)
+print c_int
+.endc

@@ -1,0 +1,251 @@
+// ----------------------------------------------------------------
+// column_ctrl.sv    dome-spike column readout and frame control
+// ----------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module column_ctrl #(
+    parameter int ROWS          = 16,
+    parameter int RESET_CYCLES  = 8,
+    parameter int LOCK_CYCLES   = 2,
+    parameter int CHARGE_CYCLES = 2,
+    parameter int WAIT_CYCLES   = 32,
+    parameter int SETTLE_CYCLES = 4096,
+    parameter logic [15:0] FRAME_TIMEOUT = 16'hFFFF
+) (
+    input  logic                  clk,
+    input  logic                  rst_n,
+    input  logic                  start,
+    input  logic [3:0]            fuse_code,
+    input  logic [ROWS-1:0]       req_row,
+    input  logic                  req_col,
+    output logic                  reset,
+    output logic                  precharge,
+    output logic                  lock_col,
+    output logic [ROWS-1:0]       ack_row,
+    output logic [ROWS-1:0]       lock_row,
+    output logic [3:0]            vth_code,
+    output logic                  ready,
+    output logic                  event_valid,
+    output logic [3:0]            event_addr,
+    output logic [15:0]           event_time,
+    output logic                  frame_done
+);
+
+    typedef enum logic [2:0] {
+        HARVEST, UNLOCK, RESET, SCAN, GRANT, LOCK, CHARGE, RELEASE
+    } state_t;
+
+    state_t state;
+
+    // ---------------------------------------------------------------- synchronisers
+    logic [ROWS-1:0] row_meta, row_sync, row_last;
+    logic            col_meta, col_sync;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            row_meta <= '0;
+            row_sync <= '0;
+            row_last <= '0;
+            col_meta <= 1'b0;
+            col_sync <= 1'b0;
+        end else begin
+            row_meta <= req_row;
+            row_sync <= row_meta;
+            row_last <= row_sync;
+            col_meta <= req_col;
+            col_sync <= col_meta;
+        end
+    end
+
+    wire [ROWS-1:0] row_rise = row_sync & ~row_last;
+
+    // ---------------------------------------------------------------- frame timer
+    logic [15:0] timer;
+    wire         timed_out = (timer == FRAME_TIMEOUT);
+    wire         running   = (state == SCAN) || (state == GRANT) || (state == LOCK) ||
+                             (state == CHARGE) || (state == RELEASE);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            timer <= '0;
+        else if (state == RESET)
+            timer <= '0;
+        else if (running && !timed_out)
+            timer <= timer + 16'd1;
+    end
+
+    // ---------------------------------------------------------------- per-row event times
+    // A row's time is taken at its first synchronised edge in the frame; a
+    // line that the precharge pulse lifts and the pixel pulls down again
+    // keeps its first time.
+    logic [15:0]     row_time [ROWS];
+    logic [ROWS-1:0] pending, served;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            pending <= '0;
+            for (int row = 0; row < ROWS; row++)
+                row_time[row] <= '0;
+        end else if (state == RESET) begin
+            pending <= '0;
+        end else if (running) begin
+            for (int row = 0; row < ROWS; row++)
+                if (row_rise[row] && !pending[row] && !served[row]) begin
+                    pending[row]  <= 1'b1;
+                    row_time[row] <= timer;
+                end
+        end
+    end
+
+    // ---------------------------------------------------------------- oldest pending row
+    logic [3:0]  oldest;
+    logic        any_pending;
+    logic [15:0] oldest_time;
+
+    always_comb begin
+        oldest      = '0;
+        oldest_time = '1;
+        any_pending = 1'b0;
+        for (int row = 0; row < ROWS; row++)
+            if (pending[row] && !served[row] && (!any_pending || row_time[row] < oldest_time)) begin
+                oldest      = row[3:0];
+                oldest_time = row_time[row];
+                any_pending = 1'b1;
+            end
+    end
+
+    // ---------------------------------------------------------------- power-up settle
+    // Start is held off until the ladder and V_th line have settled from a
+    // supply step at the slow corner.
+    logic [$clog2(SETTLE_CYCLES+1)-1:0] settle;
+    wire settled = (settle == SETTLE_CYCLES[$clog2(SETTLE_CYCLES+1)-1:0]);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            settle <= '0;
+        else if (!settled)
+            settle <= settle + 1'b1;
+    end
+
+    // ---------------------------------------------------------------- frame sequence
+    localparam logic [5:0] RESET_LAST  = 6'(RESET_CYCLES - 1);
+    localparam logic [5:0] LOCK_LAST   = 6'(LOCK_CYCLES - 1);
+    localparam logic [5:0] CHARGE_LAST = 6'(CHARGE_CYCLES - 1);
+    localparam logic [5:0] CHARGE_FROM = 6'(RESET_CYCLES - CHARGE_CYCLES);
+    localparam logic [5:0] WAIT_LAST   = 6'(WAIT_CYCLES - 1);
+
+    logic [3:0] row;
+    logic [5:0] count;
+    wire        all_served = &served;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state       <= HARVEST;
+            row         <= '0;
+            count       <= '0;
+            served      <= '0;
+            event_valid <= 1'b0;
+            event_addr  <= '0;
+            event_time  <= '0;
+            frame_done  <= 1'b0;
+        end else begin
+            event_valid <= 1'b0;
+            frame_done  <= 1'b0;
+            count       <= count + 1'b1;
+
+            if (running && (timed_out || all_served) && state == SCAN) begin
+                state      <= HARVEST;
+                frame_done <= 1'b1;
+            end else begin
+                case (state)
+                    HARVEST:
+                        if (start && settled) begin
+                            state <= UNLOCK;
+                            count <= '0;
+                        end
+
+                    UNLOCK: begin
+                        state  <= RESET;
+                        count  <= '0;
+                        served <= '0;
+                    end
+
+                    RESET:
+                        if (count == RESET_LAST)
+                            state <= SCAN;
+
+                    SCAN:
+                        if (any_pending) begin
+                            state <= GRANT;
+                            row   <= oldest;
+                            count <= '0;
+                        end
+
+                    // no column request in time: lock the row and move on
+                    GRANT:
+                        if (col_sync) begin
+                            state       <= LOCK;
+                            count       <= '0;
+                            event_valid <= 1'b1;
+                            event_addr  <= row;
+                            event_time  <= row_time[row];
+                        end else if (count == WAIT_LAST) begin
+                            state <= LOCK;
+                            count <= '0;
+                        end
+
+                    LOCK:
+                        if (count == LOCK_LAST) begin
+                            state <= CHARGE;
+                            count <= '0;
+                        end
+
+                    CHARGE:
+                        if (count == CHARGE_LAST) begin
+                            state <= RELEASE;
+                            count <= '0;
+                        end
+
+                    // lines stuck low are given up after a bounded wait
+                    RELEASE:
+                        if ((!row_sync[row] && !col_sync) || count == WAIT_LAST) begin
+                            state       <= SCAN;
+                            served[row] <= 1'b1;
+                        end
+
+                    default:
+                        state <= HARVEST;
+                endcase
+            end
+        end
+    end
+
+    // ---------------------------------------------------------------- outputs
+    // Locks drop one cycle ahead of reset so that no latch is set as reset falls.
+    always_comb begin
+        reset     = (state == RESET);
+        precharge = (state == CHARGE) || (state == RESET && count >= CHARGE_FROM);
+        ack_row   = '0;
+        lock_row  = '0;
+        lock_col  = 1'b0;
+        ready     = (state == HARVEST) && settled;
+        vth_code  = fuse_code;
+
+        case (state)
+            HARVEST: begin
+                lock_row = '1;
+                lock_col = 1'b1;
+            end
+            GRANT:
+                ack_row[row] = 1'b1;
+            LOCK: begin
+                ack_row[row]  = 1'b1;
+                lock_row[row] = 1'b1;
+                lock_col      = 1'b1;
+            end
+            default: ;
+        endcase
+    end
+
+endmodule
