@@ -5,6 +5,10 @@
 // The d_cosim shim for Verilator orders ports by width, so the controller is
 // seen through one input vector and two equal output vectors of under
 // 32 bits each. Bits run from the MSB, as the XSPICE port lists do.
+//
+// The column benches start from an operating point in which the ladder has
+// already settled, so the power-up hold is cut to 16 cycles here. The hold
+// itself is sized from the ladder bench's supply ramp at slow.
 
 `timescale 1ns / 1ps
 
@@ -18,7 +22,9 @@ module column_ctrl_cosim (
     wire [15:0] ack_row, lock_row, event_time;
     wire [3:0]  vth_code, event_addr;
 
-    column_ctrl controller (
+    column_ctrl #(
+        .SETTLE_CYCLES (16)
+    ) controller (
         .clk         (din[23]),
         .rst_n       (din[22]),
         .start       (din[21]),
@@ -40,5 +46,12 @@ module column_ctrl_cosim (
 
     assign dout_a = {reset, precharge, lock_col, ack_row, vth_code};
     assign dout_b = {lock_row, ready, event_valid, event_addr, frame_done};
+
+    // Events are logged from the Verilog side. A d_cosim output that
+    // changes inside a time step which ngspice then rejects is not sent
+    // again, so a one-cycle strobe can be lost on the way to the record.
+    always @(posedge din[23])
+        if (event_valid)
+            $display("column_event %0d %0d", event_addr, event_time);
 
 endmodule

@@ -2,9 +2,9 @@
 # ----------------------------------------------------------------
 # column_figures.py    column bench figures from one frame
 # ----------------------------------------------------------------
-"""Reads run.log, run.sp and events.txt of a column or uniform run in
-$SIGNOFF_DIR (or the folder given) and prints faults, tint_error_pct and
-fpn_pct as 'name = value'."""
+"""Reads run.log and run.sp of a column or uniform run in $SIGNOFF_DIR (or
+the folder given) and prints faults, tint_error_pct and fpn_pct as
+'name = value'."""
 
 import math
 import os
@@ -57,25 +57,15 @@ def read_params(text):
 
 
 def read_events(text):
-    """Addresses at each rising edge of event_valid, sampled 0.3 us after it."""
-    lines = [line.split() for line in text.strip().splitlines()]
-    if len(lines) < 3:
-        raise BenchError("events.txt holds no samples")
-    header, rows = lines[0], lines[1:]
-    want = ["v(event_valid)", "v(event_addr3)", "v(event_addr2)", "v(event_addr1)", "v(event_addr0)"]
-    try:
-        columns = [header.index(name) for name in want]
-        data = [[float(row[0])] + [float(row[index]) for index in columns] for row in rows]
-    except (ValueError, IndexError) as error:
-        raise BenchError(f"events.txt is garbled: {error}") from None
-    events, high = [], False
-    for index, (time, valid, *bits) in enumerate(data):
-        if valid > 0.5 and not high:
-            later = next((sample for sample in data[index:] if sample[0] >= time + 0.3e-6), None)
-            if later is None:
-                raise BenchError("an event at the end of the record has no settled address")
-            events.append(sum(int(bit > 0.5) << (3 - place) for place, bit in enumerate(later[2:])))
-        high = valid > 0.5
+    """Rows in the order the controller reported them, from its 'column_event ROW TIME' lines."""
+    events = []
+    for line in text.splitlines():
+        if not line.startswith("column_event"):
+            continue
+        match = re.fullmatch(r"column_event (\d+) (\d+)", line.strip())
+        if not match or int(match[1]) >= ROWS:
+            raise BenchError(f"garbled event line: {line.strip()!r}")
+        events.append(int(match[1]))
     return events
 
 
@@ -139,12 +129,11 @@ def main(argv):
     try:
         if not folder.is_dir():
             raise BenchError(f"no run folder {folder}")
-        for name in ("run.log", "run.sp", "events.txt"):
+        for name in ("run.log", "run.sp"):
             if not (folder / name).is_file():
                 raise BenchError(f"{folder / name} is missing")
-        result = figures(read_log((folder / "run.log").read_text()),
-                         read_params((folder / "run.sp").read_text()),
-                         read_events((folder / "events.txt").read_text()))
+        log = (folder / "run.log").read_text()
+        result = figures(read_log(log), read_params((folder / "run.sp").read_text()), read_events(log))
     except BenchError as error:
         print(f"column_figures: {error}", file=sys.stderr)
         return 1

@@ -4,6 +4,10 @@
 * Parameters from the deck: iph0 .. iph15, t_hold (end of the start level), v_eh.
 
 .option klu
+* At slow the ladder tap is a source of about 45 Gohm carrying 2 pA, so the
+* default gmin of 1 pS at every junction of the tap tree pulls the tap down,
+* and an abstol of 1 pA lets it drift.
+.option gmin=1e-18 abstol=1e-15
 .include $ROOT/spice/column.spice
 .include $ROOT/spice/photodiode.spice
 
@@ -105,18 +109,6 @@ xdrv_vth_code0  vth_code0_a vss vss vdd_periph vdd_periph vth_code0 sky130_fd_sc
 xdrv_vth_code1  vth_code1_a vss vss vdd_periph vdd_periph vth_code1 sky130_fd_sc_hd__buf_2
 xdrv_vth_code2  vth_code2_a vss vss vdd_periph vdd_periph vth_code2 sky130_fd_sc_hd__buf_2
 xdrv_vth_code3  vth_code3_a vss vss vdd_periph vdd_periph vth_code3 sky130_fd_sc_hd__buf_2
-
-* readout events, brought out for the record
-abridge_event [event_valid_d event_addr_d3 event_addr_d2 event_addr_d1 event_addr_d0 frame_done_d ready_d]
-+ [event_valid event_addr3 event_addr2 event_addr1 event_addr0 frameone ready] bridge_event
-.model bridge_event dac_bridge out_low=0 out_high=1 t_rise=1n t_fall=1n
-rload_event_valid    event_valid 0 1meg
-rload_event_addr3    event_addr3 0 1meg
-rload_event_addr2    event_addr2 0 1meg
-rload_event_addr1    event_addr1 0 1meg
-rload_event_addr0    event_addr0 0 1meg
-rload_frameone       frameone 0 1meg
-rload_ready          ready 0 1meg
 
 * ---------------------------------------------------------------- photodiodes
 * vpd measures each anode current, which is the current into V_EH once locked.

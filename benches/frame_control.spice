@@ -5,7 +5,7 @@
 
 *---------------------------------------------------------------- Control
 .control
-save v(reset) v(xcol.tap) v(vdd_pix) v(event_valid) v(event_addr3) v(event_addr2) v(event_addr1) v(event_addr0)
+save v(reset) v(xcol.tap) v(vdd_pix)
 + v(req_row0) v(req_row1) v(req_row2) v(req_row3) v(req_row4) v(req_row5) v(req_row6) v(req_row7)
 + v(req_row8) v(req_row9) v(req_row10) v(req_row11) v(req_row12) v(req_row13) v(req_row14) v(req_row15)
 + v(pd_k0) v(pd_k1) v(pd_k2) v(pd_k3) v(pd_k4) v(pd_k5) v(pd_k6) v(pd_k7)
@@ -38,14 +38,8 @@ if write_frame > 0
   setplot tran1
 end
 
-* readout events, for the post script
-linearize v(event_valid) v(event_addr3) v(event_addr2) v(event_addr1) v(event_addr0)
-set wr_singlescale
-set wr_vecnames
-wrdata events.txt v(event_valid) v(event_addr3) v(event_addr2) v(event_addr1) v(event_addr0)
-
-* C_int of the replica, at this corner. The AC run comes last because the
-* controller's Icarus run can serve only the first analysis, and the replica
+* C_int of the replica, at this corner. The AC run comes last, so that the
+* co-simulated controller starts the frame from its own reset; the replica
 * does not depend on it.
 setplot tran1
 ac lin 1 1k 1k

@@ -10,7 +10,7 @@ module column_ctrl #(
     parameter int LOCK_CYCLES   = 2,
     parameter int CHARGE_CYCLES = 2,
     parameter int WAIT_CYCLES   = 32,
-    parameter int SETTLE_CYCLES = 4096,
+    parameter int SETTLE_CYCLES = 32768,
     parameter logic [15:0] FRAME_TIMEOUT = 16'hFFFF
 ) (
     input  logic                  clk,
@@ -117,7 +117,7 @@ module column_ctrl #(
 
     // ---------------------------------------------------------------- power-up settle
     // Start is held off until the ladder and V_th line have settled from a
-    // supply step at the slow corner.
+    // supply step. The ladder settles in about 23 ms at the slow corner.
     logic [$clog2(SETTLE_CYCLES+1)-1:0] settle;
     wire settled = (settle == SETTLE_CYCLES[$clog2(SETTLE_CYCLES+1)-1:0]);
 

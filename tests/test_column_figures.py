@@ -90,20 +90,16 @@ def test_not_delivering():
 
 # ---------------------------------------------------------------- readers
 
-EVENTS = """time v(event_valid) v(event_addr3) v(event_addr2) v(event_addr1) v(event_addr0)
-0.0 0 0 0 0 0
-1.0e-6 1 1 0 1 0
-1.2e-6 1 1 0 1 0
-1.5e-6 0 1 0 1 0
-2.0e-6 0 0 0 1 1
-3.0e-6 1 0 0 1 1
-3.4e-6 0 0 0 1 1
-4.0e-6 0 0 0 0 0
+EVENTS = """Doing analysis at TEMP = 27.000000
+column_event 10 412
+t_fire3             =  1.250000e-04 targ=  1.2e-04 trig=  0.0e+00
+column_event 3 530
 """
 
 
 def test_read_events():
     assert cf.read_events(EVENTS) == [10, 3]
+    assert cf.read_events("no events here\n") == []
 
 
 def test_read_log_and_params():
@@ -114,9 +110,9 @@ def test_read_log_and_params():
 
 def test_garbled_events_fail():
     with pytest.raises(cf.BenchError):
-        cf.read_events("time v(event_valid)\n0 0\n1 1\n")
+        cf.read_events("column_event x 12\n")
     with pytest.raises(cf.BenchError):
-        cf.read_events(EVENTS.replace("1.2e-6 1 1 0 1 0", "1.2e-6 1 x 0 1 0"))
+        cf.read_events("column_event 16 12\n")
 
 
 def test_missing_values_fail():
