@@ -32,7 +32,7 @@ $(BUILD)/xschem/%.spice: cells/%.sch
 # ---------------------------------------------------------------- controller
 # The column benches run column_ctrl through d_cosim as a verilated shared
 # object. The shim orders ports by width, and the rig expects din, dout_a,
-# dout_b in that order, so the build checks it.
+# dout_b, dout_c in that order, so the build checks it.
 COSIM := $(BUILD)/cosim/column_ctrl_cosim.so
 
 rtl: $(COSIM)
@@ -42,7 +42,7 @@ $(COSIM): rtl/column_ctrl.sv benches/column_ctrl_cosim.v
 	cd $(@D) && ngspice -b vlnggen ../../benches/column_ctrl_cosim.v ../../rtl/column_ctrl.sv >vlnggen.log 2>&1 \
 	    || { cat vlnggen.log; exit 1; }
 	@grep -o 'VL_[A-Z0-9]*(&[a-z_]*' $(@D)/column_ctrl_cosim_obj_dir/Vlng.h | tr '\n' ' ' \
-	    | grep -q 'VL_IN(&din VL_OUT(&dout_a VL_OUT(&dout_b' \
+	    | grep -q 'VL_IN(&din VL_OUT(&dout_a VL_OUT(&dout_b VL_OUT(&dout_c' \
 	    || { echo "column_ctrl_cosim: unexpected port order in Vlng.h"; exit 1; }
 	@test -s $@
 
@@ -50,7 +50,7 @@ $(COSIM): rtl/column_ctrl.sv benches/column_ctrl_cosim.v
 # One frame of the whole column at the typical corner, and its plot.
 main: all setup
 	signoff sim signoff/dome_spike.toml column --corner tt --out $(BUILD)/main
-	$(PYTHON) doc/plot_frame.py $(BUILD)/main doc/column_frame_tt.png
+	$(PYTHON) doc/plot_frame.py $(BUILD)/main doc/column_frame_tt.png 'make main'
 
 # ---------------------------------------------------------------- sign-off and tests
 signoff: all

@@ -3,8 +3,8 @@
 // ----------------------------------------------------------------
 
 // The d_cosim shim for Verilator orders ports by width, so the controller is
-// seen through one input vector and two equal output vectors of under
-// 32 bits each. Bits run from the MSB, as the XSPICE port lists do.
+// seen through one input vector and three output vectors of 17 to 31
+// bits each. Bits run from the MSB, as the XSPICE port lists do.
 //
 // The column benches start from an operating point in which the ladder has
 // already settled, so the power-up hold is cut to 16 cycles here. The hold
@@ -14,12 +14,13 @@
 
 module column_ctrl_cosim (
     input  wire [23:0] din,
-    output wire [22:0] dout_a,
-    output wire [22:0] dout_b
+    output wire [21:0] dout_a,
+    output wire [22:0] dout_b,
+    output wire [16:0] dout_c
 );
 
-    wire        reset, precharge, lock_col, ready, event_valid, frame_done;
-    wire [15:0] ack_row, lock_row, event_time;
+    wire        reset, precharge_col, lock_col, ready, event_valid, frame_done;
+    wire [15:0] ack_row, lock_row, precharge_row, event_time;
     wire [3:0]  vth_code, event_addr;
 
     column_ctrl #(
@@ -32,7 +33,8 @@ module column_ctrl_cosim (
         .req_row     (din[16:1]),
         .req_col     (din[0]),
         .reset       (reset),
-        .precharge   (precharge),
+        .precharge_row (precharge_row),
+        .precharge_col (precharge_col),
         .lock_col    (lock_col),
         .ack_row     (ack_row),
         .lock_row    (lock_row),
@@ -44,8 +46,9 @@ module column_ctrl_cosim (
         .frame_done  (frame_done)
     );
 
-    assign dout_a = {reset, precharge, lock_col, ack_row, vth_code};
+    assign dout_a = {reset, lock_col, ack_row, vth_code};
     assign dout_b = {lock_row, ready, event_valid, event_addr, frame_done};
+    assign dout_c = {precharge_col, precharge_row};
 
     // Events are logged from the Verilog side. A d_cosim output that
     // changes inside a time step which ngspice then rejects is not sent

@@ -29,20 +29,18 @@ foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   meas tran i_anode$row avg i(vpd$row) from=$&t_look to=$&t_end
 end
 
+* C_int of the replica, from its current on the rising and falling ramps
+meas tran i_cint_up   avg i(vcint) from=120u to=180u
+meas tran i_cint_down avg i(vcint) from=220u to=280u
+let c_int = (i_cint_down - i_cint_up) / (2 * cint_slope)
+print c_int
+
 * integrating nodes and requests, for the frame plot
 if write_frame > 0
   linearize v(pd_k0) v(pd_k1) v(pd_k2) v(pd_k3) v(pd_k4) v(pd_k5) v(pd_k6) v(pd_k7) v(pd_k8) v(pd_k9) v(pd_k10) v(pd_k11) v(pd_k12) v(pd_k13) v(pd_k14) v(pd_k15) v(req_row0) v(req_row1) v(req_row2) v(req_row3) v(req_row4) v(req_row5) v(req_row6) v(req_row7) v(req_row8) v(req_row9) v(req_row10) v(req_row11) v(req_row12) v(req_row13) v(req_row14) v(req_row15) v(xcol.tap) v(reset)
   set wr_singlescale
   set wr_vecnames
   wrdata frame.txt all
-  setplot tran1
 end
 
-* C_int of the replica, at this corner. The AC run comes last, so that the
-* co-simulated controller starts the frame from its own reset; the replica
-* does not depend on it.
-setplot tran1
-ac lin 1 1k 1k
-let c_int = -imag(i(vcint)) / (2 * pi * 1k)
-print c_int
 .endc

@@ -11,14 +11,14 @@ module frame_timeout_tb;
     logic            clk = 1'b0, rst_n = 1'b0, start = 1'b0;
     logic [ROWS-1:0] req_row;
     logic            req_col;
-    logic            reset, precharge, lock_col, ready, event_valid, frame_done;
-    logic [ROWS-1:0] ack_row, lock_row;
+    logic            reset, precharge_col, lock_col, ready, event_valid, frame_done;
+    logic [ROWS-1:0] ack_row, lock_row, precharge_row;
     logic [3:0]      vth_code, event_addr;
     logic [15:0]     event_time;
 
     column_ctrl #(.SETTLE_CYCLES(16)) controller (
         .clk, .rst_n, .start, .fuse_code(4'd15), .req_row, .req_col,
-        .reset, .precharge, .lock_col, .ack_row, .lock_row, .vth_code,
+        .reset, .precharge_row, .precharge_col, .lock_col, .ack_row, .lock_row, .vth_code,
         .ready, .event_valid, .event_addr, .event_time, .frame_done
     );
 
@@ -37,8 +37,8 @@ module frame_timeout_tb;
     always_comb begin
         req_col = 1'b0;
         for (int row = 0; row < ROWS; row++) begin
-            req_row[row] = fired[row] && !locked[row] && !precharge;
-            req_col     |= fired[row] && !locked[row] && ack_row[row] && !precharge;
+            req_row[row] = fired[row] && !locked[row] && !precharge_row[row];
+            req_col     |= fired[row] && !locked[row] && ack_row[row] && !precharge_col;
         end
     end
 

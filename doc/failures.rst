@@ -82,6 +82,17 @@ otherwise.
     budget. The input inverter switches only once the line is below about
     0.08 V, because its pfet gives about 2 nA at slow.
 
+2.6 Waiting rows lifted by every precharge pulse
+    With one precharge line for the whole column, each event's precharge
+    pulse lifted the lines of every row still waiting, against their
+    pixels' pull-downs, and each lifted line toggled its level shifter
+    twice. Under a uniform 500 pA, where up to 15 rows wait at once, this
+    cost 2 us of contention per waiting row and event, and about 27 min of
+    CPU for one sample of the uniform bench. The controller now drives one
+    precharge line per row and one for the column line: all of them in
+    reset, and after an event only the served row's line and the column
+    line.
+
 3. Threshold ladder and buffer
 ==============================
 
@@ -152,3 +163,13 @@ otherwise.
     could strike an ack or lock edge, which the column figures would count
     as a fault; the frequency of such losses is watched in every column and
     uniform run ("XSPICE time is behind vtime" in the run log).
+
+4.5 Operating point of the column for an AC run
+    C_int was first taken from an AC run of a replica pixel in the column
+    benches. With mismatch the second operating point of the whole column
+    failed (gmin and source stepping, then the transient fallback), which
+    voided the run. The replica's integrating node is now ramped up and
+    down by 20 mV within the transient, and C_int is the difference of the
+    two ramp currents over twice the slope, which cancels leakage. At tt
+    this gives 1.028 pF, where the AC run gave 1.047 pF with the replica's
+    reset switch on.

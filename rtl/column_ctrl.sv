@@ -20,7 +20,8 @@ module column_ctrl #(
     input  logic [ROWS-1:0]       req_row,
     input  logic                  req_col,
     output logic                  reset,
-    output logic                  precharge,
+    output logic [ROWS-1:0]       precharge_row,
+    output logic                  precharge_col,
     output logic                  lock_col,
     output logic [ROWS-1:0]       ack_row,
     output logic [ROWS-1:0]       lock_row,
@@ -76,9 +77,7 @@ module column_ctrl #(
     end
 
     // ---------------------------------------------------------------- per-row event times
-    // A row's time is taken at its first synchronised edge in the frame; a
-    // line that the precharge pulse lifts and the pixel pulls down again
-    // keeps its first time.
+    // A row's time is taken at its first synchronised edge in the frame.
     logic [15:0]     row_time [ROWS];
     logic [ROWS-1:0] pending, served;
 
@@ -223,9 +222,16 @@ module column_ctrl #(
 
     // ---------------------------------------------------------------- outputs
     // Locks drop one cycle ahead of reset so that no latch is set as reset falls.
+    // After an event only the served row's line and the column line are
+    // precharged, so that rows still waiting keep their lines low.
+    wire charge_all = (state == RESET) && (count >= CHARGE_FROM);
+
     always_comb begin
-        reset     = (state == RESET);
-        precharge = (state == CHARGE) || (state == RESET && count >= CHARGE_FROM);
+        reset         = (state == RESET);
+        precharge_row = {ROWS{charge_all}};
+        precharge_col = charge_all || (state == CHARGE);
+        if (state == CHARGE)
+            precharge_row[row] = 1'b1;
         ack_row   = '0;
         lock_row  = '0;
         lock_col  = 1'b0;

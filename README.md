@@ -16,7 +16,8 @@ The analog blocks are xschem schematics on the SKY130 kit, the column above them
  pixel[*] req_col_n    --> pullup (precharge, keeper) --> level_shifter --> req_col ----+
                                                                                         v
  clk, rst_n, start, fuse_code ----------------------------------------------> column_ctrl
- reset, ack_row[15:0], lock_row[15:0], lock_col, precharge, vth_code <------- column_ctrl
+ reset, ack_row[15:0], lock_row[15:0], lock_col, vth_code <------------------ column_ctrl
+ precharge_row[15:0], precharge_col <---------------------------------------- column_ctrl
  event_valid, event_addr[3:0], event_time[15:0], ready, frame_done <--------- column_ctrl
 ```
 
