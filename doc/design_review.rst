@@ -118,8 +118,9 @@ fix and the check that covers it.
      - serious
      - The time-out sits at the top of the 16-bit frame timer (65.5 ms at
        1 MHz), and a frame ends as soon as every row is served.
-     - column bench (frame ends on the served mask); logic bench (not built
-       yet)
+     - row dim_pixels_served (frame_timeout bench, pixels at 5.79 ms and
+       40 ms); the 5 pA model case with the controller comes with the model
+       (not built yet)
    * - 13
      - A frame started right after power-up uses a threshold that has not
        settled. At ss and 0 C the string of 96 separate n-wells has a
@@ -128,8 +129,8 @@ fix and the check that covers it.
      - serious
      - After rst_n the controller holds start off for a fixed settle count,
        set from the ladder's settling after a supply ramp at slow.
-     - ladder bench (supply ramp from zero, settle_us); column bench (start
-       held off by the controller)
+     - row settle_hold (ladder bench, supply ramp from zero, against the
+       hold of 32,768 cycles)
 
 3. Budgets that held
 ====================

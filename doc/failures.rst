@@ -3,8 +3,11 @@ dome-spike design failures
 ==========================
 
 Each design failure met while building the column is kept here, with its
-cause and its fix. Figures come from the schematic unless a note says
-otherwise.
+cause and its fix. Every figure comes from the schematic. The run named
+after each item made its figures: "signoff sim BENCH at C" stands for
+``signoff sim signoff/dome_spike.toml BENCH --corner C``, and a scratch
+copy is a plain ngspice run of a copy of that bench or of a cell testbench
+kept outside the project.
 
 1. Pixel
 ========
@@ -13,43 +16,43 @@ otherwise.
     The first comparator fired 50 us after the crossing at tt. Its mirror
     gate carried about 70 fF and its output 4 to 14 fF of gate. Cascodes on
     both pair drains, a 2 um2 mirror and a minimum inverter brought the
-    delay to 16.1 us at tt.
+    delay to 16.1 us at tt. Run: signoff sim delay at tt.
 
 1.2 Fired on reset release
     The 0.45 V step on V_n during reset pushed the mirror gate 80 mV above
     vdd_pix, and it had not recovered 8 us later, so the pixel fired as
     soon as reset ended. The mirror gate is now pulled to ground during
-    reset.
+    reset. Run: signoff sim delay at tt.
 
 1.3 Output boost latched
     An lvt pfet gated by the first-stage output, used to starve the mirror,
     latched the pixel as fired right after reset at L = 0.35 um, and at
     fast its zero-bias leakage fired a pixel still 30 mV above threshold.
-    It was removed; only the regeneration from the inverter output remains.
+    It was removed; only the regeneration from the inverter output remains. Run: scratch copies of the delay and harvest benches at tt and fast.
 
 1.4 Detect node drooped at slow
     The precharged 1.8 V detect node fell 0.2 V in 400 us at slow, enough
     to fire dark pixels late in a frame, because its keeper gave 0.6 pA at
     0 C against about 2 pA of loss. The keeper was widened to W = 2 um,
     L = 0.35 um and the pull-down narrowed to W = 0.42 um. The node now
-    holds at 1.97 V.
+    holds at 1.97 V. Run: scratch copy of the delay bench at slow.
 
 1.5 Comparator dead at fast (open)
     The pfet_01v8_lvt mirror load leaks about 1 nA at zero gate drive at
     70 C, above the 0.2 nA tail, so no pixel fires at fast. This is the
-    case that the design review predicted for a bare lvt mirror.
+    case that the design review predicted for a bare lvt mirror. Run: signoff sim delay and comparator_noise at fast.
 
 1.6 Request delay at slow (open)
     At slow the mirror needs about 0.27 V of gate drive, so the first-stage
     output travels 0.27 V before the inverter trips, and the tail node sits
     near 40 mV, which starves the tail unit. With an ideal threshold the
-    delay is 32.4 us against 20 us.
+    delay is 32.4 us against 20 us. Run: scratch copy of the delay bench at slow with V_th from a source.
 
 1.7 Offset over its budget (open)
     The 2 um2 mirror sets a sigma(V_os) of 10.8 mV over 8 samples at tt,
     against 4 mV planned. A larger mirror slowed the first stage by about
     7 us at tt, so the delay and FPN rows pull against each other with this
-    load.
+    load. Run: signoff sim comparator_noise at tt with 8 samples; the slowing from a scratch copy of the delay bench.
 
 2. Request line and level shifter
 =================================
@@ -58,29 +61,29 @@ otherwise.
     The first shifter turned its release mirror off with its own output.
     The hold node stopped near 1.4 V and the output inverter drew 113 nA at
     tt. The mirror is now cut through a chain of four long inverters, so
-    the hold node reaches the rail before the current stops.
+    the hold node reaches the rail before the current stops. Run: scratch cell testbench of the shifter at tt.
 
 2.2 Hold node left low at slow
     The release mirror was cut before in_n had fallen, while the hold
     pull-down was still on, and the hold node settled at 1.3 to 1.6 V with
     4 to 30 nA from vdd_periph. A cut device gated by in_n was added in
-    parallel, and the mirror gain raised to 4.
+    parallel, and the mirror gain raised to 4. Run: scratch cell testbench of the shifter at slow.
 
 2.3 Input trip too low
     A strong lvt pull-down on in_n held the input inverter's trip near
     0.06 V at slow. A weak regular nfet now holds in_n, and a stronger lvt
-    pull-down is enabled only while the output is high.
+    pull-down is enabled only while the output is high. Run: scratch cell testbench of the shifter at slow.
 
 2.4 Glitch on the request edge
     When the delayed output rose it joined the discharged tail node to the
     mirror node, and the pulse pushed the hold node back up for about
-    0.5 us. The input nfet was moved above the cut devices.
+    0.5 us. The input nfet was moved above the cut devices. Run: scratch cell testbench of the shifter at tt.
 
 2.5 Shifter slow at slow (open)
     The request edge takes 1.4 us at slow with a sharp input and 2.0 us
     with the pixel's own pull-down, against a 1 us share of the delay
     budget. The input inverter switches only once the line is below about
-    0.08 V, because its pfet gives about 2 nA at slow.
+    0.08 V, because its pfet gives about 2 nA at slow. Run: scratch cell testbench of the shifter at slow, with a 0.7 pF line.
 
 2.6 Waiting rows lifted by every precharge pulse
     With one precharge line for the whole column, each event's precharge
@@ -91,7 +94,7 @@ otherwise.
     CPU for one sample of the uniform bench. The controller now drives one
     precharge line per row and one for the column line: all of them in
     reset, and after an event only the served row's line and the column
-    line.
+    line. Run: signoff sim uniform at tt with 2 samples.
 
 3. Threshold ladder and buffer
 ==============================
@@ -104,20 +107,20 @@ otherwise.
     slow to fast, some 0.36 V of gate drive at a fixed current, more than a
     0.40 V supply leaves. A symmetrical OTA puts both pair drains on pfet
     diodes, so the mirror errors are common to both paths, and the offset
-    is now 0.5 mV at tt and slow and 2.8 mV at fast.
+    is now 0.5 mV at tt and slow and 2.8 mV at fast. Run: scratch copies of the ladder bench at tt, slow and fast.
 
 3.2 Tap pulled down by gmin at slow
     At slow the tap sat at 0.058 V instead of 0.221 V and the smallest step
     was 0.37%. ngspice puts 1 pS of gmin across every junction of the tap
     tree, against a tap of 45 Gohm carrying 2 pA. Every deck that holds the
-    ladder now sets gmin to 1e-18.
+    ladder now sets gmin to 1e-18. Run: signoff sim ladder at slow.
 
 3.3 Code step stalled at slow
     A transient after a code step stalled 6 mV short of the operating point
     after 50 ms, because the default abstol of 1 pA is the size of the 2 pA
     string current. The ladder bench sets abstol to 1e-16 and reltol to
     1e-4, and the step then settles in about 17 ms. The column benches set
-    abstol to 1e-15.
+    abstol to 1e-15. Run: scratch copy of the ladder bench at slow.
 
 3.4 Settling at slow (open)
     From a supply ramp the tap settles in 22.0 to 22.8 ms at slow, and in
@@ -125,13 +128,13 @@ otherwise.
     the controller is 32,768 cycles (32.8 ms at 1 MHz). The n-well
     capacitance of the 96 elements, 10 to 15 fF each, is not in the
     schematic, so the layout will settle slower and the hold must be
-    checked again after extraction.
+    checked again after extraction. Run: signoff sim ladder at slow, 10 samples.
 
 3.5 Line restoring time (open)
     The buffer restores the V_th line with a time constant of about 86 us
     at tt and 390 us at slow, longer than the tens of microseconds planned
     against the kicks of locking pixels. The kick itself is estimated at
-    0.2 mV on about 0.9 pF and has not been simulated with the real pixel.
+    0.2 mV on about 0.9 pF and has not been simulated with the real pixel. Run: signoff sim stability at tt and slow; the kick is a hand estimate.
 
 4. Benches
 ==========
@@ -141,18 +144,18 @@ otherwise.
     edge cost about 20 time points of the whole column: 45 points and
     3.9 s of CPU per simulated microsecond, hours for one frame. The clock
     reaches only the controller, so it is now a digital source into the
-    co-simulation, and the column takes steps of up to 1 us between events.
+    co-simulation, and the column takes steps of up to 1 us between events. Run: scratch copy of the column bench at tt, 20 us, with rusage.
 
 4.2 Controller lost after the first analysis
     With Icarus behind d_cosim, the AC run of the C_int replica consumed
     the only run of the Verilog simulation, and the controller was dead in
-    the frame that followed.
+    the frame that followed. Run: scratch copy of the column bench at tt.
 
 4.3 Time reversal with Icarus
     The Icarus shim cannot step back when ngspice rejects a time point, and
     printed an error at every such rejection. The controller now runs
     verilated, whose shim evaluates only on input changes and has no time
-    of its own.
+    of its own. Run: signoff sim column at tt, with a 1.3 ms frame.
 
 4.4 Event strobe lost in the co-simulation
     In one frame at tt a row was reported by the controller, and its
@@ -162,7 +165,7 @@ otherwise.
     now logged from the Verilog side of the co-simulation. The same loss
     could strike an ack or lock edge, which the column figures would count
     as a fault; the frequency of such losses is watched in every column and
-    uniform run ("XSPICE time is behind vtime" in the run log).
+    uniform run ("XSPICE time is behind vtime" in the run log). Run: signoff sim column at tt.
 
 4.5 Operating point of the column for an AC run
     C_int was first taken from an AC run of a replica pixel in the column
@@ -172,4 +175,4 @@ otherwise.
     down by 20 mV within the transient, and C_int is the difference of the
     two ramp currents over twice the slope, which cancels leakage. At tt
     this gives 1.028 pF, where the AC run gave 1.047 pF with the replica's
-    reset switch on.
+    reset switch on. Run: signoff sim uniform at tt, sample 2, and a scratch copy of it.
