@@ -1,5 +1,10 @@
 * delay.sp    threshold crossing to the 1.8 V row request at 1 nA
 
+*---------------------------------------------------------------- Options
+* At slow the ladder tap is a source of about 45 Gohm carrying 2 pA, so the
+* default gmin of 1 pS at every junction of the tap tree pulls it down.
+.option gmin=1e-18 abstol=1e-15
+
 *---------------------------------------------------------------- Parameters
 .param vdd=0.45 vdd_periph=1.8 v_eh=0.15 iph=1n
 .param r_drive=1k t_edge=20n

@@ -54,6 +54,15 @@ kept outside the project.
     7 us at tt, so the delay and FPN rows pull against each other with this
     load. Run: signoff sim comparator_noise at tt with 8 samples; the slowing from a scratch copy of the delay bench.
 
+1.8 False fire at reset release under mismatch (open)
+    In one of six mismatch samples at tt a pixel fired 9.9 us after reset
+    release under a uniform 500 pA, where its neighbours fired after 430 to
+    500 us, and the FPN of that sample came out at 25.7%. The cause has not
+    been simulated apart yet. The first suspect is the reset kick on the
+    first stage's output (item 1.2) with the pair's offset added to it.
+    Run: the CI run of
+    signoff run, uniform at tt, sample 5.
+
 2. Request line and level shifter
 =================================
 
@@ -135,6 +144,12 @@ kept outside the project.
     at tt and 390 us at slow, longer than the tens of microseconds planned
     against the kicks of locking pixels. The kick itself is estimated at
     0.2 mV on about 0.9 pF and has not been simulated with the real pixel. Run: signoff sim stability at tt and slow; the kick is a hand estimate.
+
+3.6 Delay bench blind at slow
+    The delay bench found no request at slow in the CI run of commit
+    0762b3e, because it left gmin at its default and its ladder tap sat at
+    58 mV (item 3.2). With gmin at 1e-18 the delay at slow is 31.94 us,
+    the miss of item 1.6. Run: the CI run, then signoff sim delay at slow.
 
 4. Benches
 ==========

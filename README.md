@@ -23,7 +23,46 @@ The analog blocks are xschem schematics on the SKY130 kit, the column above them
 
 ## 2. Results
 
-RESULTS_TABLE
+The table below is spec/table.md of the CI run of `.ci/run` on commit 0762b3e, in a clean clone. Every figure in it comes from the schematic, and the run ended SIGNOFF OPEN: every row that it did not meet stands in signoff/pending.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Column function at typical, 50 pA to 5 nA (transistors) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Column function at every corner, 50 pA to 5 nA (transistors) | at most 0 | 16 |  | fast | 0 | 16 | missed on the schematic |
+| Worst T_int error against C_int(VDD - V_th)/I_ph, 50 to 500 pA (transistors) | at most 10 |  | % |  |  |  | not measured |
+| Untrimmed FPN at a uniform 500 pA, sigma over 16 pixels / mean T_int (transistors, mismatch) | at most 4 |  | % |  |  |  | not measured |
+| Stretch: untrimmed FPN of 2% (transistors, mismatch) | at most 2 |  | % |  |  |  | not measured (stretch) |
+| Coarsest V_th tap step over the 16 trim codes, as a share of VDD - V_th (transistors, mismatch) | at most 4 | 3.124 | % | slow sample 1 | 2.7394 | 3.124 | met on the schematic |
+| Worst phase margin of every feedback loop, at its real load (transistors) | at least 60 | 77.022 | deg | tt | 77.022 | 79.012 | met on the schematic |
+| Comparator output noise 1 Hz to 10 MHz over DC gain, an estimate from .noise (schematic) | at most 2 | 25.345 | mV | fast | 0.13636 | 25.345 | missed on the schematic |
+| Threshold crossing to the 1.8 V row request edge at 1 nA (transistors) | at most 20 |  | us |  |  |  | not measured |
+| Share of a locked pixel's 1 nA photocurrent delivered into V_EH at 0.15 V (transistors) | at least 90 | 97.685 | % | fast | 97.685 | 99.923 | met on the schematic |
+| Reference pixel T_int at 500 pA after trim, against the target count (transistors and controller) | at most 4 |  | % |  |  |  | not measured |
+| Reference pixel T_int error before trim, reported (transistors and controller) | no limit |  | % |  |  |  | not measured (stretch) |
+| Pixel-supply power, all 16 pixels sensing, 0.45 V (transistors) | at most 4 | 2.542 | nW | tt | 2.542 | 2.542 | met on the schematic |
+| Real-number model against the transistors, T_int at 500 pA | at most 3 |  | % |  |  |  | not measured |
+| Stretch: pixels fire in photocurrent order from 5 pA to 5 nA (model) | at most 0 |  |  |  |  |  | not measured (stretch) |
+| Failures of the self-checking logic bench around the column model | at most 0 |  |  |  |  |  | not measured |
+| Outputs unknown after reset, in Icarus | at most 0 |  |  |  |  |  | not measured |
+| Routing and DRC violations of the logic after the stock flow | at most 0 |  |  |  |  |  | not measured |
+| Worst setup or hold slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst setup or hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Pixels firing at 5.79 ms (50 pA, 0.55 V, code 15) and at 40 ms (5 pA) are reported before the frame time-out | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Ladder and V_th line settled after a supply ramp from zero, within the controller's power-up hold of 32768 cycles at 1 MHz | at most 32768 | 22206 | us | slow | 670.45 | 22206 | met on the schematic |
+
+A row that gave no value at one corner shows as not measured above. The following table gives the figures of those rows at each corner, from the same run.
+
+| Row | tt | slow | fast |
+|---|---|---|---|
+| tint_accuracy (at most 10%) | 5.56% | 7.35% | no pixel fires |
+| fpn (at most 4%, 10 samples) | 3.94 to 25.7% | 4.84 to 160.7% | no pixel fires |
+| request_delay (at most 20 us) | 16.08 us | no request within the bench | no pixel fires |
+
+After that run the delay and harvest benches were given the ladder's gmin setting, without which the ladder tap sits at 58 mV at slow. `signoff sim signoff/dome_spike.toml delay harvest --corner C` then gave a delay of 16.32 us at tt and 31.94 us at slow, with no firing at fast, and a harvest share of 99.95, 99.998 and 97.76% at tt, slow and fast, from the schematic.
+
+The first-cut pixel works at tt and slow but not at fast, where the comparator's lvt pfet load leaks more than the tail carries. Its comparator offset is too large for the FPN row, and under mismatch a pixel can fire at reset release. doc/failures.rst keeps these with their causes, and runs/ records the attempts at a second comparator. The frame below is one column run at tt from the same CI run.
+
+![One frame at tt](doc/column_frame_tt.png)
 
 ## 3. Operation
 

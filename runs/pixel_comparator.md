@@ -6,7 +6,7 @@ The pixel in cells/pixel.sch is the first cut. It meets delay, harvest and noise
 
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
-| delay_us (max 20) | 16.1 | 32.4, ideal V_th in a scratch copy of the delay bench | no firing | signoff sim delay, and a plain ngspice copy for slow |
+| delay_us (max 20) | 16.1, then 16.32 with gmin at 1e-18 | 32.4 with an ideal V_th in a scratch copy of the delay bench; 31.94 with the real ladder and gmin at 1e-18 | no firing | signoff sim delay, and a plain ngspice copy for slow |
 | efficiency_pct (min 90) | 99.9 | 99.9 | 97.7 | signoff sim harvest |
 | noise_mv (max 2) | 0.36 | 0.14 | 25.3, no balance point | signoff sim comparator_noise |
 | sigma(V_os), 8 samples | 10.8 mV | | | signoff sim comparator_noise --samples 8 |
