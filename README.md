@@ -94,7 +94,7 @@ make main
 make test
 ```
 
-The sign-off tool `signoff` must be installed, with ngspice, xschem, Icarus Verilog and the sky130A kit under PDK_ROOT. `make signoff` runs it on every configuration in signoff/, as CI does. Only a run that ends in SIGNOFF PASS is signed off. Every row that is not met yet, and every part that is not built yet, stands in signoff/pending with its reason, and CI prints that list.
+The sign-off tool `signoff` must be installed, with ngspice, xschem, Verilator, Icarus Verilog and the sky130A kit under PDK_ROOT. The project needs signoff, and it installs the Python packages it uses itself. `make signoff` runs it on every configuration in signoff/, as CI does. Only a run that ends in SIGNOFF PASS is signed off. Every row that is not met yet, and every part that is not built yet, stands in signoff/pending with its reason, and CI prints that list.
 
 ## 5. Files
 
