@@ -10,6 +10,7 @@
 .param iph12=1.077e-09 iph13=1.707e-10 iph14=1.991e-09 iph15=5.830e-10
 .param t_hold=60u t_stop=6.1m frame_length=6m
 .csparam t_stop={t_stop} frame_length={frame_length} half_periph={vdd_periph/2}
+.csparam t_step=0.2u t_max=1u
 .csparam write_frame=1
 
 *---------------------------------------------------------------- DUT

@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------
 * frame_control.spice    one frame of the column rig, measured
 * ----------------------------------------------------------------
-* Needs t_stop, frame_length, half_periph and write_frame, passed with .csparam.
+* Needs t_stop, t_step, t_max, frame_length, half_periph and write_frame, passed with .csparam.
 
 *---------------------------------------------------------------- Control
 .control
@@ -16,7 +16,7 @@ save v(reset) v(xcol.tap) v(vdd_pix)
 + i(vpd8) i(vpd9) i(vpd10) i(vpd11) i(vpd12) i(vpd13) i(vpd14) i(vpd15) i(vcint)
 
 * one frame from the fall of reset
-tran 0.2u $&t_stop 0 1u
+tran $&t_step $&t_stop 0 $&t_max
 meas tran t_frame when v(reset)=$&half_periph fall=1
 let t_end  = t_frame + frame_length
 let t_look = t_end - 50u
