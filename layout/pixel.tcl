@@ -77,6 +77,7 @@ set ports {vdd_pix vdd_periph vss veh pd_k pd_a vth vbn reset ack_row
 
 # ---------------------------------------------------------------- rules
 # Tracks are metal2, stubs and spines metal1, joined by 0.26 um vias.
+# Tracks whose spans do not overlap share a height in their channel.
 
 set pitch     0.46
 set track_w   0.26
@@ -85,7 +86,7 @@ set stub_w    0.23
 set gap_nfet  0.6
 set gap_pfet  0.2
 set row_gap   0.8
-set x_start   0.0
+set margin    1.8
 
 proc grid {value} {
     return [expr {round($value * 200.0) / 200.0}]
@@ -105,8 +106,7 @@ proc via {x y} {
     rect via1 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
-proc tap {kind net x base channel} {
-    global stubs
+proc tap {kind x base} {
     if {$kind eq "nfet"} {
         rect psd $x $base [expr {$x + 0.5}] [expr {$base + 0.8}]
         rect psc [expr {$x + 0.165}] [expr {$base + 0.2}] [expr {$x + 0.335}] [expr {$base + 0.6}]
@@ -117,168 +117,222 @@ proc tap {kind net x base channel} {
     rect li    [expr {$x + 0.165}] [expr {$base + 0.12}] [expr {$x + 0.335}] [expr {$base + 0.68}]
     rect viali [expr {$x + 0.165}] [expr {$base + 0.315}] [expr {$x + 0.335}] [expr {$base + 0.485}]
     rect m1    [expr {$x + 0.135}] [expr {$base + 0.255}] [expr {$x + 0.365}] [expr {$base + 0.545}]
-    lappend stubs [list $net [expr {$x + 0.25}] [expr {$base + 0.3}] $channel]
 }
 
-# ---------------------------------------------------------------- placement
-# One pass per row: place the generated devices, note each terminal's
-# stub position, and collect the nets of the row's two channels.
+# ---------------------------------------------------------------- columns
+# Devices are set out left to right in each row, between two taps that
+# keep every diffusion within the latch-up distance. A stub is
+# {net x channel}, with the channel below (sources, drains, taps) or
+# above (gates) its row.
 
-set top pixel
-foreach old [glob -nocomplain *.mag] { file delete $old }
-load $top -force
-box 0 0 0 0
-
-set y 0.0
-set row_index 0
 set stubs {}
+set places {}
+set row_index 0
+set cell_right 0.0
 foreach row $rows {
     lassign $row kind well devices
-
-    set below {}
-    set above {}
-    foreach device $devices {
-        lassign $device name type w l drain gate source
-        foreach net [list $drain $source] { if {[lsearch $below $net] < 0} { lappend below $net } }
-        if {[lsearch $above $gate] < 0} { lappend above $gate }
-    }
-    if {[lsearch $below $well] < 0} { lappend below $well }
-
-    # channel below the row
-    set channel_bottom $y
-    set index 0
-    foreach net $below {
-        dict set track_y $row_index.below.$net [expr {$y + ($index + 0.5) * $pitch}]
-        incr index
-    }
-    set y [expr {$y + [llength $below] * $pitch + $row_gap}]
-    set base $y
-    set height 0.0
-
-    # taps at both ends keep every diffusion within the latch-up distance
-    set x $x_start
-    tap $kind $well $x $base $row_index.below
-    set x [expr {$x + 0.5 + ($kind eq "nfet" ? $gap_nfet : 0.4)}]
-    set row_left [expr {$x_start - 0.4}]
-
+    set gap [expr {$kind eq "nfet" ? $gap_nfet : $gap_pfet}]
+    set x 0.0
+    lappend places [list tap $row_index $kind $x]
+    lappend stubs [list $well [expr {$x + 0.25}] $row_index.below]
+    set x [expr {$x + 0.5 + $gap_nfet}]
+    set height 0.8
     foreach device $devices {
         lassign $device name type w l drain gate source
         if {$kind eq "nfet"} {
             set half [expr {$l / 2.0 + 0.29}]
-            set below_diff 0.13
-            set gate_low 0.16
-            set gap $gap_nfet
+            set gate_top [expr {$w + 0.39}]
         } else {
             set half [expr {$l / 2.0 + 0.47}]
-            set below_diff 0.31
-            set gate_low 0.205
-            set gap $gap_pfet
+            set gate_top [expr {$w + 0.435}]
         }
-        box [grid $x] [grid [expr {$base - $below_diff}]] [grid $x] [grid [expr {$base - $below_diff}]]
-        set params [sky130::sky130_fd_pr__${type}_defaults]
-        dict set params w $w
-        dict set params l $l
-        dict set params guard 0
-        dict set params botc 0
-        magic::gencell sky130::sky130_fd_pr__$type $name {*}$params
-        select cell $name
-        lassign [box values] left bottom right
-        select clear
-        set center [expr {($left + $right) / 2.0}]
-        set half [expr {($right - $left) / 2.0}]
-        if {abs($bottom + $below_diff - $base) > 0.003} {
-            error "$name: diffusion placed at [expr {$bottom + $below_diff}], not $base"
-        }
-
+        set center [grid [expr {$x + $half}]]
         set strip [expr {$l / 2.0 + 0.145}]
-        lappend stubs [list $drain  [expr {$center + $strip}] $base $row_index.below]
-        lappend stubs [list $source [expr {$center - $strip}] $base $row_index.below]
-        set gate_top [expr {$base + $w + $gate_low + 0.23}]
-        lappend stubs [list $gate $center $gate_top $row_index.above]
-        set height [expr {max($height, $w + $gate_low + 0.23)}]
+        lappend stubs [list $drain  [expr {$center + $strip}] $row_index.below]
+        lappend stubs [list $source [expr {$center - $strip}] $row_index.below]
+        lappend stubs [list $gate   $center                   $row_index.above]
+        lappend places [list device $row_index $kind $center $device $half $gate_top]
+        set height [expr {max($height, $gate_top)}]
         set x [expr {$center + $half + $gap}]
     }
-    set x [expr {$x - $gap + ($kind eq "nfet" ? $gap_nfet : 0.4)}]
-    tap $kind $well $x $base $row_index.below
-    set row_right [expr {$x + 0.9}]
-
-    if {$kind eq "pfet"} {
-        rect nwell $row_left [expr {$base - 0.5}] $row_right [expr {$base + $height + 0.4}]
-    }
-
-    # channel above the row
-    set y [expr {$base + $height + $row_gap}]
-    set index 0
-    foreach net $above {
-        dict set track_y $row_index.above.$net [expr {$y + ($index + 0.5) * $pitch}]
-        incr index
-    }
-    set y [expr {$y + [llength $above] * $pitch + $row_gap}]
+    set x [expr {$x - $gap + $gap_nfet}]
+    lappend places [list tap $row_index $kind $x]
+    lappend stubs [list $well [expr {$x + 0.25}] $row_index.below]
+    dict set row_height $row_index $height
+    dict set row_span $row_index [expr {$x + 0.5}]
+    set cell_right [expr {max($cell_right, $x + 0.5)}]
     incr row_index
+}
+set cell_right [expr {max($cell_right, 23.86)}]
+
+# ---------------------------------------------------------------- spines
+# A net used in more than one channel gets a metal1 spine in the margin
+# on the side nearer its stubs; pd_k and vss also take the plates of C_int.
+
+set net_x {}
+set net_channels {}
+set spines {}
+set span_x {}
+set channel_spans {}
+set spine_ys {}
+set label_at {}
+set spine_left  [expr {-$margin}]
+set spine_right [expr {$cell_right + $margin}]
+foreach stub $stubs {
+    lassign $stub net x channel
+    dict lappend net_x $net $x
+    if {![dict exists $net_channels $net] || [lsearch [dict get $net_channels $net] $channel] < 0} {
+        dict lappend net_channels $net $channel
+    }
+}
+dict for {net channels} $net_channels {
+    if {[llength $channels] < 2 && $net ni {pd_k vss}} { continue }
+    set xs [dict get $net_x $net]
+    set mean [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]
+    if {$mean < $cell_right / 2 || $net in {pd_k vss}} {
+        dict set spines $net $spine_left
+        set spine_left [expr {$spine_left - $pitch}]
+    } else {
+        dict set spines $net $spine_right
+        set spine_right [expr {$spine_right + $pitch}]
+    }
+}
+
+# ---------------------------------------------------------------- channels
+# Each net's span in a channel runs between its stubs, out to its spine;
+# spans are packed into tracks by their left edges.
+
+foreach stub $stubs {
+    lassign $stub net x channel
+    dict lappend span_x $channel.$net $x
+}
+dict for {key xs} $span_x {
+    set net [lindex [split $key .] end]
+    set left  [expr {[tcl::mathfunc::min {*}$xs] - 0.16}]
+    set right [expr {[tcl::mathfunc::max {*}$xs] + 0.16}]
+    if {[dict exists $spines $net]} {
+        set spine [dict get $spines $net]
+        set left  [expr {min($left, $spine - 0.16)}]
+        set right [expr {max($right, $spine + 0.16)}]
+    }
+    set channel [join [lrange [split $key .] 0 1] .]
+    dict lappend channel_spans $channel [list $left $right $net]
+}
+dict for {channel spans} $channel_spans {
+    set ends {}
+    foreach span [lsort -real -index 0 $spans] {
+        lassign $span left right net
+        set track 0
+        while {$track < [llength $ends] && [lindex $ends $track] + 0.3 > $left} { incr track }
+        if {$track == [llength $ends]} { lappend ends $right } else { lset ends $track $right }
+        dict set track_of $channel.$net $track
+        dict set span_of $channel.$net [list $left $right]
+    }
+    dict set channel_tracks $channel [llength $ends]
+}
+
+# ---------------------------------------------------------------- heights
+
+set y 0.0
+for {set row 0} {$row < [llength $rows]} {incr row} {
+    foreach side {below above} {
+        if {$side eq "above"} {
+            dict set row_base $row $y
+            set y [expr {$y + [dict get $row_height $row] + $row_gap}]
+        }
+        set tracks [expr {[dict exists $channel_tracks $row.$side] ? [dict get $channel_tracks $row.$side] : 0}]
+        dict set channel_y $row.$side $y
+        set y [expr {$y + $tracks * $pitch + $row_gap}]
+    }
 }
 set cell_top $y
 
-# ---------------------------------------------------------------- stubs
-# Each terminal drops a metal1 stub to its net's track in the channel.
+# ---------------------------------------------------------------- drawing
 
-dict for {key value} $track_y { dict set track_x $key {} }
+set top pixel
+foreach old [glob -nocomplain *.mag] { file delete $old }
+load $top -force
+
+foreach place $places {
+    set kind [lindex $place 2]
+    set row [lindex $place 1]
+    set base [dict get $row_base $row]
+    if {[lindex $place 0] eq "tap"} {
+        tap $kind [lindex $place 3] $base
+        continue
+    }
+    lassign $place - - - center device half
+    lassign $device name type w l
+    set below_diff [expr {$kind eq "nfet" ? 0.13 : 0.31}]
+    box [grid [expr {$center - $half}]] [grid [expr {$base - $below_diff}]] \
+        [grid [expr {$center - $half}]] [grid [expr {$base - $below_diff}]]
+    set params [sky130::sky130_fd_pr__${type}_defaults]
+    dict set params w $w
+    dict set params l $l
+    dict set params guard 0
+    dict set params botc 0
+    magic::gencell sky130::sky130_fd_pr__$type $name {*}$params
+    select cell $name
+    lassign [box values] left bottom right
+    select clear
+    if {abs(($left + $right) / 2.0 - $center) > 0.003 || abs($bottom + $below_diff - $base) > 0.003} {
+        error "$name: generated off its place"
+    }
+}
+
+# one n-well over each pfet row and its taps
+for {set row 0} {$row < [llength $rows]} {incr row} {
+    if {[lindex $rows $row 0] ne "pfet"} { continue }
+    set base [dict get $row_base $row]
+    rect nwell -0.4 [expr {$base - 0.5}] [expr {[dict get $row_span $row] + 0.4}] \
+        [expr {$base + [dict get $row_height $row] + 0.4}]
+}
+
+proc track_y {channel net} {
+    global channel_y track_of pitch
+    return [expr {[dict get $channel_y $channel] + ([dict get $track_of $channel.$net] + 0.5) * $pitch}]
+}
+
+# stubs down or up to their tracks
 foreach stub $stubs {
-    lassign $stub net x y channel
-    set key $channel.$net
-    set ty [dict get $track_y $key]
-    set h [expr {$stub_w / 2}]
-    rect m1 [expr {$x - $h}] [expr {min($y, $ty)}] [expr {$x + $h}] [expr {max($y, $ty)}]
-    via $x $ty
-    dict lappend track_x $key $x
-}
-
-# ---------------------------------------------------------------- tracks and spines
-# A net used in more than one channel gets a metal1 spine in the left
-# margin, and its tracks run out to it.
-
-set nets {}
-dict for {key xs} $track_x {
-    set net [lindex [split $key .] end]
-    if {[lsearch $nets $net] < 0} { lappend nets $net }
-}
-
-set spine_x [expr {$x_start - 1.8}]
-foreach net $nets {
-    set keys [dict keys $track_x *.$net]
-    set spine ""
-    if {[llength $keys] > 1 || $net eq "pd_k" || $net eq "vss"} {
-        set spine $spine_x
-        set spine_x [expr {$spine_x - $pitch}]
-        dict set spines $net $spine
-    }
-    set low 1e9
-    set high -1e9
-    foreach key $keys {
-        set xs [dict get $track_x $key]
-        set ty [dict get $track_y $key]
-        set left  [expr {[tcl::mathfunc::min {*}$xs] - 0.13}]
-        set right [expr {[tcl::mathfunc::max {*}$xs] + 0.13}]
-        if {$spine ne ""} {
-            set left [expr {$spine - 0.13}]
-            via $spine $ty
+    lassign $stub net x channel
+    lassign [split $channel .] row side
+    set base [dict get $row_base $row]
+    set from [expr {$side eq "below" ? $base + 0.3 : $base}]
+    if {$side eq "above"} {
+        foreach place $places {
+            if {[lindex $place 0] eq "device" && [lindex $place 1] == $row && abs([lindex $place 3] - $x) < 0.003} {
+                set from [expr {$base + [lindex $place 6]}]
+            }
         }
-        set h [expr {$track_w / 2}]
-        rect m2 $left [expr {$ty - $h}] $right [expr {$ty + $h}]
-        dict set label_at $net [list [expr {$left + 0.13}] $ty]
-        set low  [expr {min($low, $ty)}]
-        set high [expr {max($high, $ty)}]
     }
-    if {$spine ne ""} {
-        dict set spine_span $net [list $low $high]
-    }
+    set ty [track_y $channel $net]
+    set h [expr {$stub_w / 2}]
+    rect m1 [expr {$x - $h}] [expr {min($from, $ty)}] [expr {$x + $h}] [expr {max($from, $ty)}]
+    via $x $ty
 }
 
+# tracks, and the spines they reach
+dict for {key span} $span_of {
+    set net [lindex [split $key .] end]
+    set channel [join [lrange [split $key .] 0 1] .]
+    lassign $span left right
+    set ty [track_y $channel $net]
+    set h [expr {$track_w / 2}]
+    rect m2 $left [expr {$ty - $h}] $right [expr {$ty + $h}]
+    if {![dict exists $label_at $net]} { dict set label_at $net [list [expr {$left + 0.16}] $ty] }
+    if {[dict exists $spines $net]} {
+        set spine [dict get $spines $net]
+        via $spine $ty
+        dict lappend spine_ys $net $ty
+    }
+}
 # ---------------------------------------------------------------- C_int
 # The MIM sits over the devices. Its top plate (pd_k) and bottom plate
 # (vss) come down outside capm, on the left, to their spines, and no other
 # metal3 comes within 1.15 um of the bottom plate.
 
-set mim_x $x_start
+set mim_x [expr {($cell_right - 23.86) / 2}]
 set mim_y [expr {($cell_top - 22.4) / 2}]
 box $mim_x $mim_y $mim_x $mim_y
 set params [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
@@ -289,10 +343,9 @@ set mim_cx [expr {$mim_x + 11.93}]
 set mim_cy [expr {$mim_y + 11.2}]
 
 proc drop {net y layer} {
-    global spines spine_span mim_x mim_y
+    global spines spine_ys mim_x mim_y
     set x [dict get $spines $net]
-    lassign [dict get $spine_span $net] low high
-    dict set spine_span $net [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
+    dict lappend spine_ys $net $y
     if {$layer eq "m4"} {
         set riser [expr {$mim_x + 2.0}]
         rect m4 [expr {$riser - 0.3}] [expr {$mim_y + 21.0}] [expr {$riser + 0.3}] [expr {$y + 0.3}]
@@ -312,8 +365,9 @@ set drop_y [expr {max($cell_top, $mim_y + 22.4) + 0.6}]
 drop vss  $drop_y m3
 drop pd_k [expr {$drop_y + 1.8}] m4
 
-dict for {net span} $spine_span {
-    lassign $span low high
+dict for {net ys} $spine_ys {
+    set low  [tcl::mathfunc::min {*}$ys]
+    set high [tcl::mathfunc::max {*}$ys]
     set x [dict get $spines $net]
     set h [expr {$stub_w / 2}]
     rect m1 [expr {$x - $h}] [expr {$low - 0.13}] [expr {$x + $h}] [expr {$high + 0.13}]
