@@ -19,7 +19,7 @@ module column_ctrl_cosim (
     output wire [16:0] dout_c
 );
 
-    wire        reset, precharge_col, lock_col, ready, event_valid, frame_done;
+    wire        reset, precharge_col, lock_col, ready, event_valid, event_flag, frame_done;
     wire [15:0] ack_row, lock_row, precharge_row, event_time;
     wire [3:0]  vth_code, event_addr;
 
@@ -43,6 +43,7 @@ module column_ctrl_cosim (
         .event_valid (event_valid),
         .event_addr  (event_addr),
         .event_time  (event_time),
+        .event_flag  (event_flag),
         .frame_done  (frame_done)
     );
 
@@ -53,8 +54,13 @@ module column_ctrl_cosim (
     // Events are logged from the Verilog side. A d_cosim output that
     // changes inside a time step which ngspice then rejects is not sent
     // again, so a one-cycle strobe can be lost on the way to the record.
+    // event_flag has no place in the output vectors, which the rig's bridge
+    // lists follow, so a flagged row is logged on a line of its own.
     always @(posedge din[23])
-        if (event_valid)
+        if (event_valid) begin
             $display("column_event %0d %0d", event_addr, event_time);
+            if (event_flag)
+                $display("column_flag %0d %0d", event_addr, event_time);
+        end
 
 endmodule

@@ -9,8 +9,10 @@ module column_ctrl #(
     parameter int RESET_CYCLES  = 8,
     parameter int LOCK_CYCLES   = 2,
     parameter int CHARGE_CYCLES = 2,
+    parameter int QUIET_CYCLES  = 4,
     parameter int WAIT_CYCLES   = 32,
     parameter int SETTLE_CYCLES = 32768,
+    parameter logic [3:0]  RESET_CODE    = 4'd8,
     parameter logic [15:0] FRAME_TIMEOUT = 16'hFFFF
 ) (
     input  logic                  clk,
@@ -30,6 +32,7 @@ module column_ctrl #(
     output logic                  event_valid,
     output logic [3:0]            event_addr,
     output logic [15:0]           event_time,
+    output logic                  event_flag,
     output logic                  frame_done
 );
 
@@ -37,38 +40,69 @@ module column_ctrl #(
         HARVEST, UNLOCK, RESET, SCAN, GRANT, LOCK, CHARGE, RELEASE
     } state_t;
 
+    // Samples of a line reach row_sync and col_sync this many cycles after
+    // they are taken.
+    localparam int SYNC_DEPTH = 2;
+
     state_t state;
 
-    // ---------------------------------------------------------------- synchronisers
-    logic [ROWS-1:0] row_meta, row_sync, row_last;
-    logic            col_meta, col_sync;
+    // ---------------------------------------------------------------- reset release
+    logic rst_meta, rst_sync;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            row_meta <= '0;
-            row_sync <= '0;
-            row_last <= '0;
-            col_meta <= 1'b0;
-            col_sync <= 1'b0;
+            rst_meta <= 1'b0;
+            rst_sync <= 1'b0;
         end else begin
-            row_meta <= req_row;
-            row_sync <= row_meta;
-            row_last <= row_sync;
-            col_meta <= req_col;
-            col_sync <= col_meta;
+            rst_meta <= 1'b1;
+            rst_sync <= rst_meta;
         end
     end
 
-    wire [ROWS-1:0] row_rise = row_sync & ~row_last;
+    wire rst_local_n = rst_sync;
+
+    // ---------------------------------------------------------------- input synchronisers
+    logic [ROWS-1:0] row_meta, row_sync, row_last;
+    logic            col_meta, col_sync;
+    logic            start_meta, start_sync, start_last;
+
+    always_ff @(posedge clk or negedge rst_local_n) begin
+        if (!rst_local_n) begin
+            row_meta   <= '0;
+            row_sync   <= '0;
+            row_last   <= '0;
+            col_meta   <= 1'b0;
+            col_sync   <= 1'b0;
+            start_meta <= 1'b0;
+            start_sync <= 1'b0;
+            start_last <= 1'b0;
+        end else begin
+            row_meta   <= req_row;
+            row_sync   <= row_meta;
+            row_last   <= row_sync;
+            col_meta   <= req_col;
+            col_sync   <= col_meta;
+            start_meta <= start;
+            start_sync <= start_meta;
+            start_last <= start_sync;
+        end
+    end
+
+    wire [ROWS-1:0] row_rise   = row_sync & ~row_last;
+    wire            start_rise = start_sync & ~start_last;
 
     // ---------------------------------------------------------------- frame timer
+    // The timer reads k from the k-th edge after reset falls. A request
+    // first sampled at edge k is seen SYNC_DEPTH edges later, when the timer
+    // reads k + 1, so its stamp is the timer less one.
     logic [15:0] timer;
     wire         timed_out = (timer == FRAME_TIMEOUT);
     wire         running   = (state == SCAN) || (state == GRANT) || (state == LOCK) ||
                              (state == CHARGE) || (state == RELEASE);
+    wire [15:0]  stamp     = (timer == 16'd0) ? 16'd0 : timer - 16'd1;
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
+    always_ff @(posedge clk or negedge rst_local_n) begin
+        if (!rst_local_n)
             timer <= '0;
         else if (state == RESET)
             timer <= '0;
@@ -77,22 +111,22 @@ module column_ctrl #(
     end
 
     // ---------------------------------------------------------------- per-row event times
-    // A row's time is taken at its first synchronised edge in the frame.
+    // Rows are taken up to the time-out, and a row pending then is still served.
     logic [15:0]     row_time [ROWS];
     logic [ROWS-1:0] pending, served;
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge rst_local_n) begin
+        if (!rst_local_n) begin
             pending <= '0;
             for (int row = 0; row < ROWS; row++)
                 row_time[row] <= '0;
         end else if (state == RESET) begin
             pending <= '0;
-        end else if (running) begin
+        end else if (running && !timed_out) begin
             for (int row = 0; row < ROWS; row++)
                 if (row_rise[row] && !pending[row] && !served[row]) begin
                     pending[row]  <= 1'b1;
-                    row_time[row] <= timer;
+                    row_time[row] <= stamp;
                 end
         end
     end
@@ -114,14 +148,16 @@ module column_ctrl #(
             end
     end
 
-    // ---------------------------------------------------------------- power-up settle
+    // ---------------------------------------------------------------- power-up hold
     // Start is held off until the ladder and V_th line have settled from a
-    // supply step. The ladder settles in about 23 ms at the slow corner.
-    logic [$clog2(SETTLE_CYCLES+1)-1:0] settle;
-    wire settled = (settle == SETTLE_CYCLES[$clog2(SETTLE_CYCLES+1)-1:0]);
+    // supply ramp.
+    localparam int SETTLE_BITS = $clog2(SETTLE_CYCLES + 1);
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
+    logic [SETTLE_BITS-1:0] settle;
+    wire settled = (settle == SETTLE_CYCLES[SETTLE_BITS-1:0]);
+
+    always_ff @(posedge clk or negedge rst_local_n) begin
+        if (!rst_local_n)
             settle <= '0;
         else if (!settled)
             settle <= settle + 1'b1;
@@ -132,91 +168,118 @@ module column_ctrl #(
     localparam logic [5:0] LOCK_LAST   = 6'(LOCK_CYCLES - 1);
     localparam logic [5:0] CHARGE_LAST = 6'(CHARGE_CYCLES - 1);
     localparam logic [5:0] CHARGE_FROM = 6'(RESET_CYCLES - CHARGE_CYCLES);
+    localparam logic [5:0] QUIET_LAST  = 6'(QUIET_CYCLES - 1);
     localparam logic [5:0] WAIT_LAST   = 6'(WAIT_CYCLES - 1);
+    localparam logic [5:0] SYNC_COUNT  = 6'(SYNC_DEPTH);
 
     logic [3:0] row;
-    logic [5:0] count;
+    logic [5:0] count, quiet;
+    logic       armed, flag;
     wire        all_served = &served;
+    wire        line_busy  = row_sync[row] || col_sync;
+    wire        released   = (count >= SYNC_COUNT) && !line_busy && (quiet == QUIET_LAST);
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge rst_local_n) begin
+        if (!rst_local_n) begin
             state       <= HARVEST;
             row         <= '0;
             count       <= '0;
+            quiet       <= '0;
+            armed       <= 1'b0;
+            flag        <= 1'b0;
             served      <= '0;
+            vth_code    <= RESET_CODE;
             event_valid <= 1'b0;
             event_addr  <= '0;
             event_time  <= '0;
+            event_flag  <= 1'b0;
             frame_done  <= 1'b0;
         end else begin
             event_valid <= 1'b0;
+            event_flag  <= 1'b0;
             frame_done  <= 1'b0;
             count       <= count + 1'b1;
 
-            if (running && (timed_out || all_served) && state == SCAN) begin
-                state      <= HARVEST;
-                frame_done <= 1'b1;
-            end else begin
-                case (state)
-                    HARVEST:
-                        if (start && settled) begin
-                            state <= UNLOCK;
-                            count <= '0;
-                        end
-
-                    UNLOCK: begin
-                        state  <= RESET;
-                        count  <= '0;
-                        served <= '0;
+            case (state)
+                // A start edge during the power-up hold is kept until the
+                // hold ends. Edges during a frame are ignored.
+                HARVEST:
+                    if (armed && settled) begin
+                        state    <= UNLOCK;
+                        count    <= '0;
+                        armed    <= 1'b0;
+                        vth_code <= fuse_code;
+                    end else if (start_rise) begin
+                        armed <= 1'b1;
                     end
 
-                    RESET:
-                        if (count == RESET_LAST)
-                            state <= SCAN;
+                UNLOCK: begin
+                    state  <= RESET;
+                    count  <= '0;
+                    served <= '0;
+                end
 
-                    SCAN:
-                        if (any_pending) begin
-                            state <= GRANT;
-                            row   <= oldest;
-                            count <= '0;
-                        end
+                RESET:
+                    if (count == RESET_LAST)
+                        state <= SCAN;
 
-                    // no column request in time: lock the row and move on
-                    GRANT:
-                        if (col_sync) begin
-                            state       <= LOCK;
-                            count       <= '0;
-                            event_valid <= 1'b1;
-                            event_addr  <= row;
-                            event_time  <= row_time[row];
-                        end else if (count == WAIT_LAST) begin
-                            state <= LOCK;
-                            count <= '0;
-                        end
+                SCAN:
+                    if (any_pending) begin
+                        state <= GRANT;
+                        row   <= oldest;
+                        count <= '0;
+                        flag  <= 1'b0;
+                    end else if (timed_out || all_served) begin
+                        state      <= HARVEST;
+                        frame_done <= 1'b1;
+                    end
 
-                    LOCK:
-                        if (count == LOCK_LAST) begin
-                            state <= CHARGE;
-                            count <= '0;
-                        end
+                // Only samples taken after ack_row rose count. A row with no
+                // column request is locked anyway and flagged.
+                GRANT:
+                    if (count >= SYNC_COUNT && col_sync) begin
+                        state <= LOCK;
+                        count <= '0;
+                    end else if (count == WAIT_LAST) begin
+                        state <= LOCK;
+                        count <= '0;
+                        flag  <= 1'b1;
+                    end
 
-                    CHARGE:
-                        if (count == CHARGE_LAST) begin
-                            state <= RELEASE;
-                            count <= '0;
-                        end
+                LOCK:
+                    if (count == LOCK_LAST) begin
+                        state <= CHARGE;
+                        count <= '0;
+                    end
 
-                    // lines stuck low are given up after a bounded wait
-                    RELEASE:
-                        if ((!row_sync[row] && !col_sync) || count == WAIT_LAST) begin
-                            state       <= SCAN;
-                            served[row] <= 1'b1;
-                        end
+                CHARGE: begin
+                    quiet <= '0;
+                    if (count == CHARGE_LAST) begin
+                        state <= RELEASE;
+                        count <= '0;
+                    end
+                end
 
-                    default:
-                        state <= HARVEST;
-                endcase
-            end
+                // Release needs QUIET_CYCLES released samples in a row, all
+                // taken after precharge ended, because a line still pulled
+                // low reads released while it is precharged and for as long
+                // as the pixel takes to pull it down again.
+                RELEASE: begin
+                    if (count >= SYNC_COUNT)
+                        quiet <= line_busy ? '0 : quiet + 1'b1;
+                    if (released || count == WAIT_LAST) begin
+                        state       <= SCAN;
+                        served[row] <= 1'b1;
+                        event_valid <= 1'b1;
+                        event_addr  <= row;
+                        event_time  <= row_time[row];
+                        event_flag  <= flag || !released;
+                    end
+                end
+
+                default:
+                    state <= HARVEST;
+            endcase
         end
     end
 
@@ -236,7 +299,6 @@ module column_ctrl #(
         lock_row  = '0;
         lock_col  = 1'b0;
         ready     = (state == HARVEST) && settled;
-        vth_code  = fuse_code;
 
         case (state)
             HARVEST: begin
