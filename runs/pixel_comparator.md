@@ -1,8 +1,8 @@
 # Pixel comparator: attempts at the slow and fast corners
 
-The pixel in cells/pixel.sch is the first cut. It meets delay, harvest and noise at tt, and harvest at every corner. These records cover the attempts made on a second comparator, which is not installed: it fires at every corner and meets the delay, but at tt its noise estimate (0.72 mV against 0.36 mV) and its sensing supply current (0.283 nA against 0.24 nA) are worse than the first cut's, and it adds a bias loop (an n-well servo) that has no loop-gain run yet. All figures are from the schematic.
+The pixel in cells/pixel.sch now carries a third comparator: a current-source load on the shared gate line vbp, held by the block load_bias, with a clamped first stage and a second stage whose trip also comes from load_bias. Its records come last. The first cut and the second comparator (an n-well servo, never installed) are kept above it. All figures are from the schematic.
 
-## First cut (installed)
+## First cut (replaced)
 
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
@@ -38,3 +38,59 @@ Noise attempts on attempt 9 at tt: a 100 fF well capacitor 0.40 mV, 200 fF 0.379
 - At slow the servo forward-biases the load's well by 0.35 to 0.39 V; the vertical pnp current that this draws is not in the models.
 - One of five mismatch samples gives a noise estimate above 2 mV.
 - At slow, out2 to the row request takes about 8.5 us against the 4 us planned for that part.
+
+## Third comparator: load on vbp (installed)
+
+The first stage is an nfet_01v8_lvt pair (W8 L2, 16 um2 each) on a W2 L10 tail, with a cascode on the threshold side and a pfet_01v8_lvt load (W2.5 L20, 50 um2) on vbp behind a switch that opens in reset and lock. A diode-connected nfet_01v8_lvt (W0.42 L0.42) from out1 to the tail clamps out1, so out1 rests about 60 mV over its balance level and falls through it at the crossing. The second stage is a regular pfet (W0.42 L0.42) from the line vsp with a sink of about five tail units, and it drives the detect pull-down directly. load_bias holds a replica first stage, with both gates on vth, at the point where its clamp carries a reference current, through an OTA on vdd_periph and a source follower onto vbp. vsp comes from eight copies of the second stage at the replica's out1, so the second stage trips at the replica's balance level at every corner. In reset and lock out1 is lifted to vdd_pix and out2 is held low, and only the tail current flows.
+
+Figures of the installed circuit, each from `signoff sim signoff/dome_spike.toml BENCH --corner C`:
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| delay_us (max 20) | 29.84 | 29.05 | 18.81 |
+| noise_mv (max 2) | 0.719 | 0.734 | 1.158 |
+| efficiency_pct (min 90) | 99.95 | 99.998 | 97.76 |
+| phase_margin_deg (min 60), worst loop | 79.6 (load_bias) | 81.6 (buffer) | 78.2 (load_bias) |
+| sense_supply_na, harvest bench | 0.180 | 0.199 | 0.164 |
+
+Attempts, in order. Unless marked, a figure is from a plain ngspice copy at slow, 1 mV/us or the photodiode at 1 nA, on the schematic; "ideal loop" means vbp from a behavioural loop around a replica, used only while choosing the topology.
+
+| No. | Change | Figure |
+|---|---|---|
+| 1 | Fixed load W5 L10, pair W24 L0.66, diode clamp to the tail, lvt second stage from vsp, ideal loop | out1 at its balance level 29 us after the crossing, out2 40 us |
+| 2 | Trip reference at half the load current | 12 / 31 us, but 13 mV early at 0.1 mV/us, because the replica's tail also sinks the reference |
+| 3 | Pair W8 L2 in place of W24 L0.66 (same area) | out2 31 us once the early offset is taken out; the pair's width, not its area, sets the tail node's capacitance and the cascode pole |
+| 4 | pfet clamp to ground on a replica gate line | needs its gate below ground at slow (0.3 V of gate drive for 20 pA); dropped |
+| 5 | Tail boost from out2 (lvt W0.42 L0.5, W1 L0.5) | 37.7 / 45.9 us at slow, fired before the crossing at fast; dropped |
+| 6 | lvt regeneration W0.42 L0.5 | its leakage pulled out1 down at rest, and at fast out1 passed its balance level 1.4 us before the crossing; L1 kept |
+| 7 | load_bias with a transistor OTA; vsp follower as one W3.36 device | trip 60 mV below the replica's level (narrow-width effect); now eight W0.42 copies |
+| 8 | Trip reference fed from vbp | a second stable state at fs 0.40 V (vbp at its top, out1 at the tail); reference now from vbn, and a matching sink takes it back out of the replica's tail |
+| 9 | lvt second stage from vsp | vsp fell to 0.18 V at fast, too low to drive the detect pull-down; no firing within 120 us |
+| 10 | Regular pfet second stage | vsp about 1 V at slow; fires at every corner, 43 / 49 / 50 us from the crossing to detect_n at slow / tt / fast |
+| 11 | Second-stage sink of five tail units (W4 L2), 40 units in the vsp follower | second stage 2 us instead of 10; signoff sim delay: 28.49 / 29.12 / 2.71 us at slow / tt / fast; noise 0.83 / 0.86 / 1.93 mV; 3 of 10 mismatch samples at tt had no balance point within 60 mV |
+| 12 | More reference current (nfet L8 and L11 in place of L14) | 20.6 and 23.9 us at slow, but at fast the replica's out1 sat at the rail and the pixel fired at reset release; dropped |
+| 13 | Clamp returned to an ideal copy of the replica's tail instead of the pixel's own tail (scratch only) | 21.6 us at slow, 10.1 us at tt, fired early at fast; needs a sinking line driver and a third loop, not built |
+| 14 | Reference diode L1.0 (more first-stage gain) | signoff sim delay 29.73 / 30.32 / 22.22 us at slow / tt / fast; noise at fast printed nothing (no continuous balance point, the tail feedback of the clamp gives hysteresis there); bias loop 60.7 degrees at fast |
+| 15 | Reference diode L1.5, compensation 2.45 pF | the table above |
+| 16 | Clamp and second stage W0.84 L0.84, load W5 L10 (scratch) | fires correctly at sf 0 C 0.40 V (6.5 us to detect_n), but 31.7 / 36.6 / 28.4 us at slow / tt / fast, the pixel-to-pixel offset no smaller (sigma of the difference 15 mV over 10 samples), and no balance point at fast in the noise bench; not installed |
+| 17 | Replica's eight second stages as separate devices instead of m=8 (installed) | same nominal figures; the replica's mismatch now averages over eight devices |
+
+Offset, `signoff sim signoff/dome_spike.toml comparator_noise --corner tt --samples 10` (each sample has its own load_bias, so the figure holds the replica's offset as well as the pixel's): 8 of the 10 samples have a balance point within 60 mV of the threshold, with offsets of -16.6 to 54.8 mV and a sigma of 23.2 mV (the other two have none, so a pixel of theirs would fire at reset release or not at all). With two pixels on one load_bias (a scratch bench, 10 samples at tt), the pixel-to-pixel difference has a sigma of 23.2 mV over 9 samples, about 16 mV for one pixel, and the rest of the spread is common to the column.
+
+Crossed corners, from a scratch configuration outside signoff/ with the same benches (fs at 70 C with vdd_periph 1.62 V and low res and cap, sf at 0 C with 1.98 V and high res and cap):
+
+| Figure | fs, 70 C, 0.55 V | fs, 70 C, 0.40 V | sf, 0 C, 0.40 V |
+|---|---|---|---|
+| delay_us | 40.42 | a false row request at 10.1 us, 164 us before the crossing | the row request 112 us before the crossing |
+| noise_mv | 0.758 | 0.635 | 0.306 |
+| phase_margin_deg | 74.8 (load_bias) | 72.4 (load_bias) | no unity-gain crossing in the load_bias loop (vbp at its lower end) |
+| efficiency_pct | 97.84 | not run | 99.995 |
+
+At fs 0.40 V the row request does not come from the pixel. Probed in a copy of that run, detect_n stays at 1.62 V and out2 at 6 mV after reset, while the row level shifter's output sits between 0.6 and 0.9 V with its input line at 0.40 V, and the measure takes its first pass over half of vdd_periph. At sf 0.40 V the pixel itself fires: out2 rises from about 96 us, 120 us before the crossing, with vbp at ground, where the load_bias loop has no gain left. A load of W7 L7 keeps the replica regulated there (a scratch copy at sf, 0.40 V) but the pixel still fired 29 us early, and with clamp and second stage at W0.84 L0.84 it fired correctly (attempt 16). The cause has not been simulated apart.
+
+What is still open:
+
+- request_delay misses its 20 us at tt and slow. The first stage takes 15 to 25 us to bring out1 to its balance level: out1 hangs on the tail node, which follows V_n until the crossing and lags it. A stiff clamp line (attempt 13) would halve the time at tt but not reach 20 us at slow.
+- The offset is several times the 4 mV planned, and two of ten samples have no balance point within 60 mV. Larger clamp and second-stage devices did not reduce the pixel-to-pixel part (attempt 16). The first suspect is the threshold side's low effective transconductance while the tail node follows V_n, which magnifies the load's and the tail's mismatch; it has not been simulated apart.
+- At sf 0 C 0.40 V the pixel fires before its crossing, and at fs 70 C 0.40 V the row level shifter gives a false request (above).
+- In reset the pixel draws 0.32 nA from vdd_pix at tt and 0.09 nA at fast beside the 1 nA photocurrent, about its tail current (a scratch transient with the pixel on its own supply). No clamp joins vdd_pix to ground any more.
