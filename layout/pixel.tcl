@@ -9,7 +9,8 @@ drc off
 # ---------------------------------------------------------------- devices
 # Rows from the bottom. Each device is {name type w l drain gate source}.
 # nfets sit on the substrate (vss); pfets in a row share one n-well, tied
-# to the row's well net.
+# to the row's well net. The pair is split into two units a side, drawn
+# ABBA between two shorted dummies.
 
 set rows {
   {nfet vss {
@@ -17,31 +18,39 @@ set rows {
     {M4  nfet_01v8     0.42 4    veh          locked       pd_a}
     {M2  nfet_01v8     0.42 1.2  pd_k         locked       vss}
     {M1  nfet_01v8     0.42 0.5  vdd_pix      reset        pd_k}
-    {M5  nfet_01v8     1    2    tail_switch  vbn          vss}
     {M6  nfet_01v8     0.42 0.15 tail         sensing      tail_switch}
-    {M13 nfet_01v8     0.42 0.5  diode        reset        vss}
-    {M16 nfet_01v8     0.42 0.5  vdd_pix      hold         out1}
-  }}
-  {nfet vss {
-    {M8  nfet_01v8_lvt 0.42 0.5  diode        vdd_pix      cascode_n}
-    {M7  nfet_01v8_lvt 8    1    cascode_n    pd_k         tail}
-    {M9  nfet_01v8_lvt 8    1    cascode      vth          tail}
-    {M10 nfet_01v8_lvt 0.42 0.5  out1         vdd_pix      cascode}
-    {M14 nfet_01v8_lvt 0.42 0.15 out1         out2         regen}
+    {M16 nfet_01v8     0.42 0.15 vdd_pix      hold         out1}
+    {M49 nfet_01v8     0.42 0.15 out2         hold         vss}
     {M15 nfet_01v8     0.42 0.15 regen        ack_n        vss}
-    {M18 nfet_01v8_lvt 0.42 0.15 out2         out1         vss}
-    {M19 nfet_01v8_lvt 0.42 1    detect_n     out2         vss}
-  }}
-  {pfet vdd_pix {
-    {M11 pfet_01v8_lvt 1    2    diode        diode        vdd_pix}
-    {M12 pfet_01v8_lvt 1    2    out1         diode        vdd_pix}
-    {M17 pfet_01v8_lvt 0.42 0.5  out2         out1         vdd_pix}
   }}
   {nfet vss {
+    {D1  nfet_01v8_lvt 4    2    vss          vss          vss}
+    {M7a nfet_01v8_lvt 4    2    vdd_pix      pd_k         tail}
+    {M9a nfet_01v8_lvt 4    2    cascode      vth          tail}
+    {M9b nfet_01v8_lvt 4    2    cascode      vth          tail}
+    {M7b nfet_01v8_lvt 4    2    vdd_pix      pd_k         tail}
+    {D2  nfet_01v8_lvt 4    2    vss          vss          vss}
+    {M10 nfet_01v8_lvt 1    0.5  out1         vdd_pix      cascode}
+    {M13 nfet_01v8_lvt 0.42 0.42 out1         out1         tail}
+    {M14 nfet_01v8_lvt 0.42 1    out1         out2         regen}
+    {M19 nfet_01v8_lvt 1    0.15 detect_n     out2         vss}
+  }}
+  {nfet vss {
+    {M5  nfet_01v8     2    10   tail_switch  vbn          vss}
+    {M18 nfet_01v8     4    2    out2         vbn          vss}
     {M23 nfet_01v8     0.42 0.15 fired        detect_n     vss}
     {M24 nfet_01v8     0.42 0.15 req_row_n    fired        vss}
     {M25 nfet_01v8     0.42 0.15 req_col_n    fired        column_stack}
     {M26 nfet_01v8     0.42 0.15 column_stack ack_row      vss}
+  }}
+  {pfet vdd_pix {
+    {M12 pfet_01v8_lvt 2.5  20   out1         vbp          load_top}
+    {M11 pfet_01v8_lvt 0.42 0.35 load_top     hold         vdd_pix}
+  }}
+  {pfet vsp {
+    {M17 pfet_01v8     0.42 0.42 out2         out1         vsp}
+  }}
+  {nfet vss {
     {M28 nfet_01v8     0.42 0.15 reset_n      reset        vss}
     {M31 nfet_01v8     0.42 0.15 locked       reset        vss}
     {M32 nfet_01v8     0.42 0.15 locked       sensing      vss}
@@ -72,7 +81,7 @@ set rows {
   }}
 }
 
-set ports {vdd_pix vdd_periph vss veh pd_k pd_a vth vbn reset ack_row
+set ports {vdd_pix vdd_periph vss veh pd_k pd_a vth vbn vbp vsp reset ack_row
            lock_row lock_col req_row_n req_col_n}
 
 # ---------------------------------------------------------------- rules
