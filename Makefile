@@ -11,7 +11,7 @@ CELLS     := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS  := $(CELLS:%=$(BUILD)/xschem/%.spice)
 CONFIGS   := $(wildcard signoff/*.toml)
 
-.PHONY: all setup netlists rtl main test signoff clean
+.PHONY: all setup netlists rtl main test signoff crossings clean
 
 all: netlists rtl
 
@@ -58,6 +58,26 @@ signoff: all
 	    case $$config in *.limits.toml) continue;; esac; \
 	    signoff run $$config || exit 1; \
 	done
+
+.SECONDEXPANSION:
+
+# ---------------------------------------------------------------- crossed corners
+# Each block's shortest bench once at every crossed corner, outside CI. One
+# signoff run at a time, so `make -k -j2 crossings` keeps to two cores and
+# still runs the other benches when one fails.
+CROSSINGS        := crossings/crossings.toml
+CROSSING_CORNERS := ss_cold_high ff_hot_low fs_hot_high fs_hot_low sf_cold_low tt_rc_high tt_rc_low
+CROSSING_BENCHES := ladder stability delay harvest comparator_noise
+CROSSING_RUNS    := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),$(BUILD)/crossings/$(corner)/$(bench)/spec/values.csv))
+
+crossings: $(CROSSING_RUNS)
+
+$(BUILD)/crossings/%/spec/values.csv: $(CROSSINGS) $(NETLISTS) $$(wildcard benches/$$(notdir $$*).sp)
+	@mkdir -p $(BUILD)/crossings
+	signoff sim $(CROSSINGS) $(notdir $*) --corner $(patsubst %/,%,$(dir $*)) --samples 0 \
+	    --out $(BUILD)/crossings/$* >$(BUILD)/crossings/$(subst /,_,$*).log 2>&1 \
+	    || { tail -20 $(BUILD)/crossings/$(subst /,_,$*).log; exit 1; }
+	@test -s $@ || { echo "$* printed no values"; exit 1; }
 
 test: all setup
 	$(PYTHON) -m pytest -q tests

@@ -1,13 +1,25 @@
 * ----------------------------------------------------------------
 * column_rig.spice    column, controller and photodiodes for benches
 * ----------------------------------------------------------------
-* Parameters from the deck: iph0 .. iph15, t_hold (end of the start level), v_eh.
+* Parameters from the deck: iph0 .. iph15, t_start and t_hold (start level), v_eh.
 
-.option klu
+* ---------------------------------------------------------------- simulator
 * At slow the ladder tap is a source of about 45 Gohm carrying 2 pA, so the
 * default gmin of 1 pS at every junction of the tap tree pulls the tap down,
-* and an abstol of 1 pA lets it drift.
-.option gmin=1e-18 abstol=1e-15
+* and an abstol of 1 pA lets it drift. At 1 fS and 0.1 pA the tap moves by
+* 0.05 mV at tt against 1e-18 and 1e-15, and the operating point converges
+* by gmin stepping. With the tighter pair some mismatch samples found no
+* operating point and started from a transient out of zero instead.
+.option klu
+.option gmin=1e-15 abstol=1e-13
+
+* Any XSPICE device makes ngspice cut trtol from 7 to 1 for the whole
+* circuit, which doubles the time points of a frame. The controller's side
+* needs no such margin, so xtrtol puts the default back.
+.control
+set xtrtol=7
+.endc
+
 .include $ROOT/spice/column.spice
 .include $ROOT/spice/photodiode.spice
 
@@ -20,7 +32,7 @@ veh     veh        0 {v_eh}
 * ---------------------------------------------------------------- bench inputs
 * rst_n and start from a 50 ohm source with 5 ns edges
 vrst   rst_src   0 pwl(0 0 2u 0 2.005u {vdd_periph})
-vstart start_src 0 pwl(0 0 3u 0 3.005u {vdd_periph} {t_hold} {vdd_periph} {t_hold+5n} 0)
+vstart start_src 0 pwl(0 0 {t_start} 0 {t_start+5n} {vdd_periph} {t_hold} {vdd_periph} {t_hold+5n} 0)
 rrst   rst_src   rst_pad   50
 rstart start_src start_pad 50
 xrst   rst_pad   vss vss vdd_periph vdd_periph rst_in   sky130_fd_sc_hd__buf_2

@@ -70,6 +70,11 @@ let tap_gohm = 0
 let settle_tap_us = 0
 let settle_vth_us = 0
 let end_error_pct = 0
+let ramp_ms = 0
+let settled = 0
+let t_ramp = 0
+let t_max = 0
+let t_half = 0
 let code_down_us = 0
 let code_up_us = 0
 let code = 0
@@ -109,33 +114,64 @@ ac lin 1 1m 1m
 let const.tap_gohm = mag(v(tap)) / 1e9
 
 * power-up from a 10 us supply edge
-* The slow corner needs about 25 ms, so every corner runs 100 ms.
+* The string's time constant spans three to four decades over the corners,
+* so the run starts at 2 ms and is repeated four times longer until the
+* last tenth of it lies inside the band, up to 2 s.
 alter @vpix[pwl] = [ 0 0 1u 0 $ve $vs ]
 alter @vbuf[pwl] = [ 0 0 1u 0 $ve $vs ]
-tran 1u 100m 0 20u
-let band = 1e-3 * ($vs - const.taps[8])
-let late_tap = time * (abs(v(tap) - const.taps[8]) gt band)
-let late_vth = time * (abs(v(vth) - const.lines[8]) gt band)
-let last = length(time) - 1
-let const.settle_tap_us = (vecmax(late_tap) - 1u) * 1e6
-let const.settle_vth_us = (vecmax(late_vth) - 1u) * 1e6
-let const.end_error_pct = 100 * abs(v(vth)[last] - const.lines[8]) / ($vs - const.taps[8])
+let const.ramp_ms = 2
+let const.settled = 0
+while const.settled = 0
+  let const.t_ramp = const.ramp_ms * 1e-3
+  let const.t_max = const.t_ramp / 2000
+  let ramp_now = const.t_ramp
+  let step_now = const.t_max
+  set t_ramp = "$&ramp_now"
+  set t_max = "$&step_now"
+  tran $t_max $t_ramp 0 $t_max
+  let band = 1e-3 * ($vs - const.taps[8])
+  let late_tap = time * (abs(v(tap) - const.taps[8]) gt band)
+  let late_vth = time * (abs(v(vth) - const.lines[8]) gt band)
+  let last = length(time) - 1
+  let const.settle_tap_us = (vecmax(late_tap) - 1u) * 1e6
+  let const.settle_vth_us = (vecmax(late_vth) - 1u) * 1e6
+  let const.end_error_pct = 100 * abs(v(vth)[last] - const.lines[8]) / ($vs - const.taps[8])
+  let latest = vecmax(late_tap) + (vecmax(late_vth) - vecmax(late_tap)) * (vecmax(late_vth) gt vecmax(late_tap))
+  let const.settled = (latest lt 0.9 * const.t_ramp) + (const.ramp_ms gt 1000)
+  if const.settled = 0
+    let const.ramp_ms = 4 * const.ramp_ms
+    destroy
+  end
+end
 
-* code steps 0 to 15 at 1 ms and back at 51 ms, flat supply
+* code steps 0 to 15 at 1 ms and back half a window later, flat supply
+* A code step moves the charge of the tap tree and the buffer's input onto
+* one string node, which spreads along the whole string, so the window is
+* at least as long as the power-up run.
+let const.t_half = 50m + (const.t_ramp - 50m) * (const.t_ramp gt 50m)
+let t_back = 1m + const.t_half
+let t_back_end = t_back + 20n
+let t_end = t_back + const.t_half
+let t_max = const.t_half / 2500
+set t_back = "$&t_back"
+set t_back_end = "$&t_back_end"
+set t_end = "$&t_end"
+set t_max = "$&t_max"
 alter @vpix[pwl] = [ 0 $vs 1 $vs ]
 alter @vbuf[pwl] = [ 0 $vs 1 $vs ]
-alter @vcode0[pwl] = [ 0 0 1m 0 1.00002m $vp 51m $vp 51.00002m 0 ]
-alter @vcode1[pwl] = [ 0 0 1m 0 1.00002m $vp 51m $vp 51.00002m 0 ]
-alter @vcode2[pwl] = [ 0 0 1m 0 1.00002m $vp 51m $vp 51.00002m 0 ]
-alter @vcode3[pwl] = [ 0 0 1m 0 1.00002m $vp 51m $vp 51.00002m 0 ]
-tran 1u 101m 0 20u
+alter @vcode0[pwl] = [ 0 0 1m 0 1.00002m $vp $t_back $vp $t_back_end 0 ]
+alter @vcode1[pwl] = [ 0 0 1m 0 1.00002m $vp $t_back $vp $t_back_end 0 ]
+alter @vcode2[pwl] = [ 0 0 1m 0 1.00002m $vp $t_back $vp $t_back_end 0 ]
+alter @vcode3[pwl] = [ 0 0 1m 0 1.00002m $vp $t_back $vp $t_back_end 0 ]
+tran $t_max $t_end 0 $t_max
 let band = 1e-3 * ($vs - const.taps[8])
-let down = (time gt 1m) * (time lt 51m)
-let up = time gt 51m
+let t_back = 1m + const.t_half
+let down = (time gt 1m) * (time lt t_back)
+let up = time gt t_back
 let late_down = time * down * (abs(v(vth) - const.lines[15]) gt band)
 let late_up = time * up * (abs(v(vth) - const.lines[0]) gt band)
 let const.code_down_us = (vecmax(late_down) - 1m) * 1e6
-let const.code_up_us = (vecmax(late_up) - 51m) * 1e6
+let const.code_up_us = (vecmax(late_up) - t_back) * 1e6
 
 * figures
 setplot const
@@ -148,11 +184,12 @@ let max_step_pct = 100 * vecmax(steps)
 let min_step_pct = 100 * vecmin(steps)
 let offset_mv = 1000 * (lines[8] - taps[8])
 let settle_us = settle_tap_us + (settle_vth_us - settle_tap_us) * (settle_vth_us gt settle_tap_us)
-let code_settle_us = code_down_us + (code_up_us - code_down_us) * (code_up_us gt code_down_us)
+let code_step_settle_us = code_down_us + (code_up_us - code_down_us) * (code_up_us gt code_down_us)
 print max_step_pct min_step_pct
 print string_na buffer_na tap_gohm offset_mv
-print settle_us settle_tap_us settle_vth_us end_error_pct
-print code_settle_us code_down_us code_up_us
+print settle_us settle_tap_us settle_vth_us end_error_pct ramp_ms
+let code_window_us = t_half * 1e6
+print code_step_settle_us code_down_us code_up_us code_window_us
 .endc
 
 .end

@@ -16,7 +16,7 @@ C {devices/ipin.sym} -380 -540 0 0 {name=p6 lab=code1}
 C {devices/ipin.sym} -380 -520 0 0 {name=p7 lab=code0}
 C {devices/opin.sym} -380 -500 0 0 {name=p8 lab=tap}
 T {diode string, 96 elements} -20 -440 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -340 0 0 {name=M1[95:0] L=0.35 W=34 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -340 0 0 {name=M1[95:0] L=0.35 W=34 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -25,7 +25,18 @@ C {devices/lab_pin.sym} -20 -340 0 0 {name=l2 lab=vss,n[95:1]}
 C {devices/lab_pin.sym} 20 -310 0 0 {name=l3 lab=vss,n[95:1]}
 C {devices/lab_pin.sym} 20 -340 0 0 {name=l4 lab=n[95:1],vdd_pix}
 T {12 um2 per element for matching,
-short L for string current} 60 -390 0 0 0.2 0.2 {}
+short L for string current,
+four fingers keep each well compact} 60 -400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 240 -340 0 0 {name=D1[95:0]
+model=model__parasitic__diode_pd2nw
+area=34.5
+perim=25.5
+spiceprefix=X}
+C {devices/lab_pin.sym} 240 -370 0 0 {name=l29 lab=n[95:1],vdd_pix}
+C {devices/lab_pin.sym} 240 -310 0 0 {name=l30 lab=vss}
+T {n-well of each element to substrate,
+8.86 x 3.89 um: fingers, body tap
+and 0.18 um well enclosure} 280 -330 0 0 0.2 0.2 {}
 T {tap tree} -20 -160 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -60 0 0 {name=M2[15:0] L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
