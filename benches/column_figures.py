@@ -17,6 +17,9 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "": 1.0}
 TAP_FILE = "frame_tap.txt"
 LOST_STEP = "XSPICE time is behind vtime"
+# A failed operating point falls back to a transient start from zero, which
+# leaves the threshold line and the latches wherever that start ends.
+TRANSIENT_OP = "Transient op started"
 
 # A pixel counts as delivering when at least half of its photocurrent leaves
 # its anode and the anode sits within 50 mV of V_EH.
@@ -27,7 +30,9 @@ TINT_RANGE = (50e-12 * 0.999, 500e-12 * 1.001)
 # event_time counts the clock edge that first sampled the request, from the
 # edge at which reset fell, so it lies 0 to 1 cycle after the request edge.
 # EDGE_SLACK covers the bridges and buffers between the rig and the
-# controller, and an output delay of up to 100 ns in the co-simulation.
+# controller, and an output delay of up to 100 ns in the co-simulation. The
+# input bridge reads a request at the first time point after its edge, so
+# the deck's maximum step (t_max) is allowed on top of it.
 CLOCK_PERIOD = 1e-6
 EDGE_SLACK = 150e-9
 
@@ -60,7 +65,7 @@ def read_failed(text):
 
 def read_params(text):
     params = {}
-    for line in re.findall(r"(?im)^\.param\s+(.*)$", text):
+    for line in re.findall(r"(?im)^\.(?:cs)?param\s+(.*)$", text):
         for name, value in re.findall(r"(\w+)\s*=\s*([^\s{}]+)", line):
             try:
                 params[name.lower()] = spice_number(value)
@@ -138,7 +143,7 @@ def order_faults(iph, reported):
 
 def figures(values, params, events, flags=(), failed=(), tap=None, lost_steps=0):
     missing = [name for name in ("c_int", "t_frame") if name not in values]
-    missing += [name for name in [f"iph{row}" for row in range(ROWS)] + ["v_eh"] if name not in params]
+    missing += [name for name in [f"iph{row}" for row in range(ROWS)] + ["v_eh", "t_max"] if name not in params]
     if missing:
         raise BenchError(f"the run printed no {', '.join(missing)}")
     if tap is None:
@@ -174,7 +179,7 @@ def figures(values, params, events, flags=(), failed=(), tap=None, lost_steps=0)
         for reported, cycles in events:
             if reported == row and row in t_int:
                 lag = cycles * CLOCK_PERIOD - t_int[row]
-                if not -EDGE_SLACK <= lag <= CLOCK_PERIOD + EDGE_SLACK:
+                if not -EDGE_SLACK <= lag <= CLOCK_PERIOD + EDGE_SLACK + params["t_max"]:
                     faulty.add(row)
 
         anode, current = values.get(f"v_anode{row}"), values.get(f"i_anode{row}")
@@ -208,6 +213,8 @@ def main(argv):
             if not (folder / name).is_file():
                 raise BenchError(f"{folder / name} is missing")
         log = (folder / "run.log").read_text()
+        if TRANSIENT_OP in log:
+            raise BenchError("the operating point did not converge and the run started from a transient op")
         result = figures(read_log(log), read_params((folder / "run.sp").read_text()), read_events(log),
                          flags={row for row, _ in read_events(log, "column_flag")}, failed=read_failed(log),
                          tap=read_tap((folder / TAP_FILE).read_text()), lost_steps=count_lost_steps(log))

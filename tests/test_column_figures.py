@@ -50,7 +50,7 @@ def run(errors=None, order=None, iph=IPH, tint=None, **changes):
         values[f"v_anode{row}"] = 0.15
         values[f"i_anode{row}"] = 0.95 * current
     values.update(changes)
-    params = {f"iph{row}": current for row, current in enumerate(iph)} | {"v_eh": 0.15}
+    params = {f"iph{row}": current for row, current in enumerate(iph)} | {"v_eh": 0.15, "t_max": 1e-6}
     rows = order if order is not None else sorted(range(16), key=lambda row: (-iph[row], row))
     events = [(row, math.ceil(t_int[row] / PERIOD)) for row in rows]
     failed = {f"t_again{row}" for row in range(16)} - set(values)
@@ -188,10 +188,14 @@ def test_flagged_event():
     assert figures(inputs)["faults"] == 1
 
 
-@pytest.mark.parametrize("lag, faults", [(0.0, 0), (-0.1, 0), (0.95, 0), (1.1, 0), (1.2, 1), (-0.2, 1), (2.0, 1)])
-def test_event_time_against_firing(lag, faults):
+@pytest.mark.parametrize("lag, t_max, faults", [
+    (0.0, 1e-6, 0), (-0.1, 1e-6, 0), (0.95, 1e-6, 0), (2.1, 1e-6, 0), (2.2, 1e-6, 1), (-0.2, 1e-6, 1),
+    (1.1, 0.1e-6, 0), (1.3, 0.1e-6, 1), (3.0, 1e-6, 1),
+])
+def test_event_time_against_firing(lag, t_max, faults):
     """lag is the time from row 4's firing to the edge its event names, in cycles."""
     inputs = run()
+    inputs["params"]["t_max"] = t_max
     cycles = next(time for row, time in inputs["events"] if row == 4)
     inputs["values"]["t_fire4"] = T_FRAME + (cycles - lag) * PERIOD
     assert figures(inputs)["faults"] == faults
@@ -230,7 +234,7 @@ def test_missing_values_fail(name):
         figures(inputs)
 
 
-@pytest.mark.parametrize("name", ["v_eh", "iph0", "iph9"])
+@pytest.mark.parametrize("name", ["v_eh", "iph0", "iph9", "t_max"])
 def test_missing_params_fail(name):
     inputs = run()
     del inputs["params"][name]
@@ -306,6 +310,7 @@ def test_read_log_and_params():
     log = "t_fire3             =  1.250000e-04 targ=  1.2e-04 trig=  0.0e+00\nc_int = 1.01e-12\n"
     assert cf.read_log(log) == {"t_fire3": 1.25e-4, "c_int": 1.01e-12}
     assert cf.read_params(".param iph0=500p iph1=1.5n v_eh=0.15\n")["iph1"] == pytest.approx(1.5e-9, rel=1e-9, abs=0.0)
+    assert cf.read_params(".csparam t_step=1u t_max=5u\n")["t_max"] == pytest.approx(5e-6, rel=1e-9, abs=0.0)
 
 
 @pytest.mark.parametrize("line", ["column_event x 12", "column_event 16 12", "column_event 3", "column_event 3 -4"])
@@ -363,6 +368,13 @@ def test_main_prints_figures(tmp_path, capsys):
 def test_main_fails_on_missing_file(tmp_path, name):
     write_run(tmp_path, run())
     (tmp_path / name).unlink()
+    assert cf.main(["column_figures", str(tmp_path)]) == 1
+
+
+def test_transient_op_fails(tmp_path):
+    write_run(tmp_path, run())
+    log = tmp_path / "run.log"
+    log.write_text("Transient op started\nTransient op finished successfully\n" + log.read_text())
     assert cf.main(["column_figures", str(tmp_path)]) == 1
 
 
