@@ -11,9 +11,9 @@ CELLS     := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS  := $(CELLS:%=$(BUILD)/xschem/%.spice)
 CONFIGS   := $(wildcard signoff/*.toml)
 
-.PHONY: all setup netlists rtl main test signoff crossings clean
+.PHONY: all setup netlists rtl layout layout-plot main test signoff crossings clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 # ---------------------------------------------------------------- python packages
 setup:
@@ -45,6 +45,25 @@ $(COSIM): rtl/column_ctrl.sv benches/column_ctrl_cosim.v
 	    | grep -q 'VL_IN(&din VL_OUT(&dout_a VL_OUT(&dout_b VL_OUT(&dout_c' \
 	    || { echo "column_ctrl_cosim: unexpected port order in Vlng.h"; exit 1; }
 	@test -s $@
+
+# ---------------------------------------------------------------- layout
+# Magic draws the pixel from layout/pixel.tcl; signoff checks and extracts
+# the GDS. The picture in doc/ is remade by hand with `make layout-plot`.
+LAYOUT     := $(BUILD)/layout/pixel.gds
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
+
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/pixel.tcl
+	rm -rf $(@D) && mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/pixel.tcl </dev/null >pixel.log 2>&1 \
+	    || { cat pixel.log; exit 1; }
+	@grep "^pixel:" $(@D)/pixel.log
+	@test -s $@ || { tail -20 $(@D)/pixel.log; echo "magic wrote no pixel.gds"; exit 1; }
+
+layout-plot: $(LAYOUT)
+	$(KLAYOUT_PY) doc/plot_layout.py $(LAYOUT) doc/pixel_layout.png
 
 # ---------------------------------------------------------------- main job
 # One frame of the whole column at the typical corner, and its plot.
