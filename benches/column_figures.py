@@ -31,8 +31,9 @@ TINT_RANGE = (50e-12 * 0.999, 500e-12 * 1.001)
 # edge at which reset fell, so it lies 0 to 1 cycle after the request edge.
 # EDGE_SLACK covers the bridges and buffers between the rig and the
 # controller, and an output delay of up to 100 ns in the co-simulation. The
-# input bridge reads a request at the first time point after its edge, so
-# the deck's maximum step (t_max) is allowed on top of it.
+# half-supply crossing is interpolated, but the input bridge reads the
+# request only at the first time point above its upper threshold, which can
+# lie two maximum steps (t_max) later when the edge falls inside one step.
 CLOCK_PERIOD = 1e-6
 EDGE_SLACK = 150e-9
 
@@ -179,7 +180,7 @@ def figures(values, params, events, flags=(), failed=(), tap=None, lost_steps=0)
         for reported, cycles in events:
             if reported == row and row in t_int:
                 lag = cycles * CLOCK_PERIOD - t_int[row]
-                if not -EDGE_SLACK <= lag <= CLOCK_PERIOD + EDGE_SLACK + params["t_max"]:
+                if not -EDGE_SLACK <= lag <= CLOCK_PERIOD + EDGE_SLACK + 2 * params["t_max"]:
                     faulty.add(row)
 
         anode, current = values.get(f"v_anode{row}"), values.get(f"i_anode{row}")

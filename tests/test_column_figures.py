@@ -189,8 +189,8 @@ def test_flagged_event():
 
 
 @pytest.mark.parametrize("lag, t_max, faults", [
-    (0.0, 1e-6, 0), (-0.1, 1e-6, 0), (0.95, 1e-6, 0), (2.1, 1e-6, 0), (2.2, 1e-6, 1), (-0.2, 1e-6, 1),
-    (1.1, 0.1e-6, 0), (1.3, 0.1e-6, 1), (3.0, 1e-6, 1),
+    (0.0, 1e-6, 0), (-0.1, 1e-6, 0), (0.95, 1e-6, 0), (3.1, 1e-6, 0), (3.2, 1e-6, 1), (-0.2, 1e-6, 1),
+    (1.3, 0.1e-6, 0), (1.4, 0.1e-6, 1), (4.0, 1e-6, 1),
 ])
 def test_event_time_against_firing(lag, t_max, faults):
     """lag is the time from row 4's firing to the edge its event names, in cycles."""
