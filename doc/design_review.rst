@@ -8,9 +8,10 @@ dome-spike design review
 The plan of the column was reviewed before any circuit was drawn, by reading
 it against the specification and recomputing its budgets by hand from the
 SKY130 model cards. Each finding below was raised with a concrete failing
-case. A second reading of the plan and the specification added the last two
-rows. The fixes are built into the first circuit, and the last column names
-the bench or run that shows each one.
+case, and the last column names the bench, row or run that covers it. The
+first circuit, the revised plan and a second reading of the plan were
+reviewed in the same way (sections 4 to 6). A finding whose covering row is
+still missed is marked open and stands in signoff/pending.
 
 2. Findings
 ===========
@@ -110,7 +111,198 @@ fix and the check that covers it.
      - The controller subtracts its fixed latency, and the trim bench runs
        at a target of 100.
      - trim (not built yet)
+
+3. Budgets that held
+====================
+
+The following budgets were recomputed and held in the review: untrimmed FPN
+at a 2.8% sigma target with about 32 um2 of gate in the comparator's pair and
+load, the ladder step with about 12 um2 of gate per element, the photodiode's
+forward loss of 2 to 4% at 70 C, and the pixel-supply power at typical.
+
+4. Review of the first circuit
+=============================
+
+The first circuit was then read as netlists and waveforms: the delay bench
+probed at slow and fast, the comparator's devices characterised alone on
+the kit's models, the controller run in Icarus on its own cases, the
+figures script run against altered inputs, and one column frame at tt
+measured again from its raw waveforms. The table below lists the findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
    * - 12
+     - Diode-connected lvt pfet mirror as the comparator load. At fast the
+       output-side load carries 0.19 nA at 4 mV of gate drive against a
+       0.17 nA branch, so out1 never falls and no pixel fires. No
+       self-biased load spans the corners: 0.294 V of drive for 0.1 nA at
+       slow, 0.37 nA at zero drive at ff and 1.38 nA in fs.
+     - serious
+     - pfet current-source load on the shared gate line vbp, held by
+       load_bias from vdd_periph so that vbp can rise above vdd_pix.
+     - function, request_delay and comparator_noise at fast; crossings
+   * - 13
+     - Request delay at slow of 31.97 us: first stage 26.9 us with a
+       starved tail, detect pull-down 3.6 us, shifter 1.3 us.
+     - serious
+     - First-stage travel cut by a clamp on out1, a biased second stage
+       whose trip comes from load_bias, a stronger detect pull-down.
+     - request_delay at slow (open, runs/pixel_comparator.md)
+   * - 14
+     - Offset. sigma(V_os) of 10.8 mV, 94% of it from the 2 um2 mirror.
+     - serious
+     - 50 um2 load on a quiet gate line, 20 um2 tail, 16 um2 per pair
+       device.
+     - fpn at every corner, 10 samples (open)
+   * - 15
+     - Reset crowbar of 0.78 uA per pixel at fast through the mirror-gate
+       clamp, unseen by any bench.
+     - serious
+     - No DC path from vdd_pix during reset: the load is cut by a series
+       switch and out1 is lifted to the supply.
+     - power bench (reset_current_na, reset_charge_pc)
+   * - 16
+     - Threshold line kicked at reset. At tt the pixels above 1.5 nA fire
+       2.3 to 3.5 us before their node crosses the tap, and at fast one
+       pixel moves the line by 6 mV.
+     - serious
+     - Line error at a 5 nA crossing measured with all 16 pixels resetting
+       and locking, held to 0.5% of the swing.
+     - power bench (vth_error_pct) and row vth_line (open)
+   * - 17
+     - Release read during precharge. The synchroniser is two flops deep
+       and precharge lasts two cycles, so a row still pulled low is
+       released after one cycle.
+     - serious
+     - Release judged only on samples taken after precharge ends, with
+       four released samples in a row.
+     - row frame_stuck
+   * - 18
+     - Controller inputs. start and the release of rst_n are not
+       synchronised, start is level-sensitive, fuse_code moves vth_code
+       mid-frame, rows pending at the time-out or without a column request
+       are dropped silently, and vth_code is unknown after reset.
+     - serious
+     - Synchronised rising edge of start, synchronised reset release,
+       fuse_code latched at frame start, pending rows served, event_flag,
+       vth_code 8 from reset.
+     - rows frame_reset, frame_start, frame_fuse, frame_timeout_rows,
+       frame_mute
+   * - 19
+     - Figures not checked. Event times are never compared with firing
+       times, a second rise on a request line is not seen, lost
+       co-simulation steps are not counted, and the C_int ramp measure has
+       no known-answer test.
+     - serious
+     - Event time against the waveform, double firing and flagged rows
+       counted as faults, lost steps printed, tests for every missing input
+       and range bound, and a known-capacitor deck.
+     - tests/test_column_figures.py; column.faults
+   * - 20
+     - Bench stand-ins. The delay bench acknowledges through an RC and
+       starts with its latch metastable, and the noise bench forces a latch
+       node and prints a figure at the edge of its search window.
+     - minor
+     - Grant through kit flip-flops on a 1 MHz clock, every bench started
+       by a reset pulse, no figure without a bracketed balance point.
+     - delay, comparator_noise
+   * - 21
+     - Verification time. The sign-off took 8 to 9.5 hours of one thread,
+       80% of it in the 30 uniform samples.
+     - serious
+     - xtrtol back to 7, gmin 1e-15 and abstol 1e-13 in the column rig,
+       which halves the time points.
+     - doc/bench_times.rst (over budget, open)
+
+5. Review of the revised plan
+=============================
+
+The revised comparator load, the ladder's well capacitance and the budgets
+were read again by hand from the kit's model parameters. The table below
+lists the findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - A replica that sets each load equal to its whole tail leaves out1
+       unable to switch, and a plain 2:1 replica leaves a code-dependent
+       offset of 2 to 14 mV at slow.
+     - serious
+     - The replica is a whole first stage with both gates on vth.
+     - function at every corner
+   * - 23
+     - Two high-impedance poles in the load_bias loop, about 1 degree of
+       phase margin with a plain OTA.
+     - serious
+     - Dominant pole on the OTA output (2.45 pF), vbp driven by a source
+       follower and never decoupled.
+     - stability (worst of vth_buffer and load_bias)
+   * - 24
+     - The delay formula assumed a mirror. With a fixed half-tail load
+       only half the differential current reaches out1.
+     - serious
+     - Budget with 8 n U_T, cascode on the threshold side.
+     - request_delay at slow (open)
+   * - 25
+     - With 1.2 pF of n-well on the ladder string the tap is still 65 mV
+       off after a 32.8 ms hold at slow.
+     - serious
+     - Each element carries its n-well diode; the hold is 2^19 cycles from
+       the measured ramp at slow; only the ladder bench ramps the string.
+     - row settle_hold
+   * - 26
+     - A trim target of 100 counts cannot be reached at 1 MHz.
+     - serious
+     - Trim bench target of 400 counts.
+     - trim (not built yet)
+   * - 27
+     - The wide pair kicks the V_th line by about 1 mV per lock, and a
+       uniform bench without the controller would hide the pile-up.
+     - minor
+     - The uniform bench keeps the controller and its locks.
+     - fpn
+   * - 28
+     - A fixed-load first stage alone takes 88 to 114 us at slow.
+     - serious
+     - out1 rests near the next stage's trip before the crossing.
+     - request_delay at slow (open)
+   * - 29
+     - A clamp on fixed devices does not track: the second stage tripped in
+       reset at ff and fs.
+     - serious
+     - Clamp level and second-stage trip both from load_bias.
+     - request_delay and function at every corner and crossing
+
+6. Second reading of the plan
+=============================
+
+A second reading of the plan and the specification added two cases, which
+the table below lists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 30
      - A 5.7 ms frame time-out locks dim pixels that have not yet fired. At
        0.55 V, code 15 and 50 pA the swing is 0.286 V and T_int is 5.73 ms
        with 1 pF, and a higher C_int fails at lower codes. The 5 pA stretch
@@ -121,7 +313,7 @@ fix and the check that covers it.
      - row dim_pixels_served (frame_timeout bench, pixels at 5.79 ms and
        40 ms); the 5 pA model case with the controller comes with the model
        (not built yet)
-   * - 13
+   * - 31
      - A frame started right after power-up uses a threshold that has not
        settled. At ss and 0 C the string of 96 separate n-wells has a
        time constant of milliseconds, and benches that start from an
@@ -130,12 +322,4 @@ fix and the check that covers it.
      - After rst_n the controller holds start off for a fixed settle count,
        set from the ladder's settling after a supply ramp at slow.
      - row settle_hold (ladder bench, supply ramp from zero, against the
-       hold of 32,768 cycles)
-
-3. Budgets that held
-====================
-
-The following budgets were recomputed and held in the review: untrimmed FPN
-at a 2.8% sigma target with about 32 um2 of gate in the comparator's pair and
-load, the ladder step with about 12 um2 of gate per element, the photodiode's
-forward loss of 2 to 4% at 70 C, and the pixel-supply power at typical.
+       hold, now 524,288 cycles)

@@ -37,31 +37,87 @@ kept outside the project.
     L = 0.35 um and the pull-down narrowed to W = 0.42 um. The node now
     holds at 1.97 V. Run: scratch copy of the delay bench at slow.
 
-1.5 Comparator dead at fast (open)
-    The pfet_01v8_lvt mirror load leaks about 1 nA at zero gate drive at
-    70 C, above the 0.2 nA tail, so no pixel fires at fast. This is the
-    case that the design review predicted for a bare lvt mirror. Run: signoff sim delay and comparator_noise at fast.
+1.5 Comparator dead at fast
+    The pfet_01v8_lvt mirror load leaked about 1 nA at zero gate drive at
+    70 C, above the 0.2 nA tail, so no pixel fired at fast. The load is now
+    a current source on the gate line vbp, which load_bias drives from
+    vdd_periph and can lift above vdd_pix. Every pixel fires at fast.
+    Run: signoff sim column at fast (0 faults).
 
-1.6 Request delay at slow (open)
+1.6 Request delay of the mirror load at slow
     At slow the mirror needs about 0.27 V of gate drive, so the first-stage
     output travels 0.27 V before the inverter trips, and the tail node sits
     near 40 mV, which starves the tail unit. With an ideal threshold the
-    delay is 32.4 us against 20 us. Run: scratch copy of the delay bench at slow with V_th from a source.
+    delay is 32.4 us against 20 us. The mirror load was replaced (item
+    1.5), and the delay of its successor is item 1.9. Run: scratch copy of
+    the delay bench at slow with V_th from a source.
 
-1.7 Offset over its budget (open)
+1.7 Offset of the mirror load
     The 2 um2 mirror sets a sigma(V_os) of 10.8 mV over 8 samples at tt,
     against 4 mV planned. A larger mirror slowed the first stage by about
     7 us at tt, so the delay and FPN rows pull against each other with this
-    load. Run: signoff sim comparator_noise at tt with 8 samples; the slowing from a scratch copy of the delay bench.
+    load. The offset of the present comparator is item 1.14. Run: signoff
+    sim comparator_noise at tt with 8 samples; the slowing from a scratch
+    copy of the delay bench.
 
-1.8 False fire at reset release under mismatch (open)
+1.8 False fire at reset release under mismatch
     In one of six mismatch samples at tt a pixel fired 9.9 us after reset
-    release under a uniform 500 pA, where its neighbours fired after 430 to
-    500 us, and the FPN of that sample came out at 25.7%. The cause has not
-    been simulated apart yet. The first suspect is the reset kick on the
-    first stage's output (item 1.2) with the pair's offset added to it.
-    Run: the CI run of
-    signoff run, uniform at tt, sample 5.
+    release, with an FPN of 25.7%. Run alone, that sample (seed 5) found no
+    operating point with gmin at 1e-18 and abstol at 1e-15: direct
+    iteration, gmin and source stepping failed, and ngspice fell back to a
+    transient start from zero, which left the V_th line at 12 to 26 mV
+    against a tap of 250 to 430 mV. The frame therefore began from a state
+    that was not the circuit's DC point. With gmin at 1e-15 and abstol at
+    1e-13 the operating point converges by gmin stepping, every pixel fires
+    416 to 498 us after release and the FPN is 4.41%. A column or uniform
+    run whose log shows a transient start is now voided by the figures
+    script. Run: plain ngspice copies of signoff sim uniform at tt, seed 5,
+    with the first circuit.
+
+1.9 First stage lags its input
+    The clamp that holds out1 near the second stage's trip returns to the
+    pixel's own tail node, which follows V_n until the crossing. out1
+    therefore moves with the tail and needs 15 to 25 us after the crossing
+    to reach its balance level, and the request takes 29.8 us at tt and
+    29.1 us at slow. An ideal stiff clamp line gave 10.1 us at tt and
+    21.6 us at slow in a scratch run. Open. Runs: signoff sim delay at tt
+    and slow; scratch copies at slow (runs/pixel_comparator.md).
+
+1.10 Second-stage trip off by the narrow-width effect
+    A single W3.36 follower for vsp put the second stage's trip 60 mV from
+    the replica's level. vsp now comes from eight W0.42 copies of the
+    second stage. Run: scratch copy of the delay bench at tt.
+
+1.11 Second stable state of load_bias
+    With its trip reference fed from vbp, the bias loop had a second stable
+    state at fs and 0.40 V, with vbp at its top and out1 at the tail. The
+    reference now comes from vbn, and a matching sink takes it back out of
+    the replica's tail. Run: scratch operating point at fs, 0.40 V, 70 C.
+
+1.12 lvt second stage starved at fast
+    With an lvt pfet second stage vsp fell to 0.18 V at fast, too low to
+    drive the detect pull-down, and no pixel fired within 120 us. The
+    second stage is a regular pfet. Run: scratch copy of the delay bench at
+    fast.
+
+1.13 Hysteresis at fast
+    A longer reference diode in load_bias (L = 1.0 um) raised the first
+    stage's gain, and the clamp's feedback through the tail then folded the
+    transfer curve, so the noise bench found no balance point at fast. The
+    diode is L = 1.5 um. Run: signoff sim comparator_noise at fast.
+
+1.14 Offset of the clamped stage (open)
+    Over 10 samples at tt only 8 find a balance point within 60 mV, and
+    those spread with a sigma of 23 mV, about 16 mV from pixel to pixel.
+    The second stage trips where the clamp still conducts, so out1 is a low
+    impedance there and the clamp's and the second stage's mismatch reach
+    the input almost unattenuated. Open. Run: signoff sim comparator_noise
+    at tt with 10 samples; a scratch bench with two pixels on one load_bias.
+
+1.15 Early firing at sf (open)
+    At sf, 0 C and 0.40 V the load needs vbp below ground, the bias loop
+    sits at its lower end, and out2 rises about 120 us before the crossing.
+    Open. Run: crossed-corner configuration, delay at sf_cold_low.
 
 2. Request line and level shifter
 =================================
@@ -131,13 +187,13 @@ kept outside the project.
     1e-4, and the step then settles in about 17 ms. The column benches set
     abstol to 1e-15. Run: scratch copy of the ladder bench at slow.
 
-3.4 Settling at slow (open)
-    From a supply ramp the tap settles in 22.0 to 22.8 ms at slow, and in
-    16.8 to 18.0 ms after a code step from 0 to 15. The power-up hold of
-    the controller is 32,768 cycles (32.8 ms at 1 MHz). The n-well
-    capacitance of the 96 elements, 10 to 15 fF each, is not in the
-    schematic, so the layout will settle slower and the hold must be
-    checked again after extraction. Run: signoff sim ladder at slow, 10 samples.
+3.4 Settling at slow
+    From a supply ramp the tap settled in 22 ms at slow, within the
+    controller's first hold of 32,768 cycles, but the n-well capacitance of
+    the 96 elements was not in the schematic. Each element now carries the
+    kit's n-well diode (16 to 18 fF), and the tap settles in 262 ms at slow.
+    The hold is 2^19 cycles (524 ms at 1 MHz). Run: signoff sim ladder at
+    slow.
 
 3.5 Line restoring time (open)
     The buffer restores the V_th line with a time constant of about 86 us
@@ -150,6 +206,25 @@ kept outside the project.
     0762b3e, because it left gmin at its default and its ladder tap sat at
     58 mV (item 3.2). With gmin at 1e-18 the delay at slow is 31.94 us,
     the miss of item 1.6. Run: the CI run, then signoff sim delay at slow.
+
+3.7 Code step slow to settle at slow
+    After a code step the tap needs 98 ms at slow to settle within 0.1% of
+    the swing, not the 1 ms expected from the tap tree alone. The step moves
+    the charge of the tap tree and the buffer input onto one string node,
+    and that charge spreads along the whole string. The trim search's
+    settle count must come from this figure. Run: signoff sim ladder at
+    slow (code_step_settle_us).
+
+3.8 Threshold line kicked by the pixels (open)
+    The power-up lock lifts the V_th line by 45 to 88 mV, the unlock at
+    frame start drops it by 45 mV, and reset release lifts it by 35 mV,
+    because the pair's common sources of all 16 pixels jump together. The
+    buffer, with at most its 0.8 nA tail to restore the line, needs about
+    300 us. At a 5 nA crossing the line is off by 1.31% of the swing at tt,
+    2.62% at slow and 0.54% at fast against 0.5%. A 10 pF line capacitor
+    made it worse (3.42% at tt). The column benches start the frame 1 ms
+    after power-up, as the hold does. Open. Run: signoff sim power at tt,
+    slow and fast (vth_error_pct).
 
 4. Benches
 ==========
@@ -191,3 +266,20 @@ kept outside the project.
     two ramp currents over twice the slope, which cancels leakage. At tt
     this gives 1.028 pF, where the AC run gave 1.047 pF with the replica's
     reset switch on. Run: signoff sim uniform at tt, sample 2, and a scratch copy of it.
+
+4.6 Error control tightened by the co-simulation
+    Any XSPICE device makes ngspice cut trtol from 7 to 1 for the whole
+    circuit, which doubled the time points of a frame. The rig sets xtrtol
+    to 7, and with gmin at 1e-15 and abstol at 1e-13 the uniform sample
+    takes 389 s instead of 705 s; the firing times move by at most 0.36%.
+    Run: plain ngspice copies of signoff sim uniform and column at tt.
+
+4.7 Event times behind the waveform
+    The first event-time check allowed 150 ns beyond one cycle, and a tt
+    frame gave 12 faults with lags of up to 10.9 cycles under the first rig
+    options, then lags of up to 2.5 cycles at fast with xtrtol at 7. The
+    request edge can fall inside one 1 us step, so its half-supply crossing
+    is interpolated while the input bridge sees it only at the next time
+    point above its threshold. The check now allows two maximum steps, and
+    the column frame has no faults at tt, slow and fast. Runs: signoff sim
+    column at tt, slow and fast.
