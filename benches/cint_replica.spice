@@ -12,11 +12,11 @@
 
 iref_rep    vdd_periph iref_rep 0.8n
 xmirror_rep vss iref_rep tail_code2 tail_code1 tail_code0 vbn_rep tail_mirror
-xbias_rep   vdd_pix vdd_periph vss vth vbn_rep vbp_rep vsp_rep load_bias
+xbias_rep   vdd_pix vdd_periph vss vth vbn_rep vbp_rep vsp_rep vcl_rep load_bias
 xpd_rep     pd_k_rep pd_a_rep photodiode iph=0
 vrep_reset  rep_reset_drive 0 pwl(0 {vdd_periph} 5u {vdd_periph} 5.005u 0)
 rrep_reset  rep_reset_drive rep_reset 50
-xrep        vdd_pix vdd_periph vss veh pd_k_rep pd_a_rep vth vbn_rep vbp_rep vsp_rep
+xrep        vdd_pix vdd_periph vss veh pd_k_rep pd_a_rep vth vbn_rep vbp_rep vsp_rep vcl_rep
 +           rep_reset vss vss vss vdd_pix vdd_pix pixel
 vcint       pd_k_rep 0 pwl(0 {0.78*vdd} 100u {0.78*vdd} 200u {0.78*vdd+20m} 300u {0.78*vdd})
 .csparam cint_slope=200

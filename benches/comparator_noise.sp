@@ -19,7 +19,7 @@ veh     veh        0 {v_eh}
 *---------------------------------------------------------------- Bias
 iref    vdd_periph iref 0.8n
 xmirror 0 iref 0 vdd_periph vdd_periph vbn tail_mirror
-xbias   vdd_pix vdd_periph 0 vth vbn vbp vsp load_bias
+xbias   vdd_pix vdd_periph 0 vth vbn vbp vsp vcl load_bias
 
 *---------------------------------------------------------------- Inputs
 * Both comparator inputs come from quiet sources, so the figure is the
@@ -36,7 +36,7 @@ vreset_drive reset_drive 0 pwl(0 {v_rest} 1u {v_rest} {1u+t_edge} {vdd_periph} 5
 rreset       reset_drive reset {r_drive}
 
 *---------------------------------------------------------------- DUT
-xpix vdd_pix vdd_periph 0 veh pd_k pd_a vth vbn vbp vsp reset vdd_periph 0 0
+xpix vdd_pix vdd_periph 0 veh pd_k pd_a vth vbn vbp vsp vcl reset vdd_periph 0 0
 +    vdd_pix vdd_pix pixel
 
 *---------------------------------------------------------------- Control

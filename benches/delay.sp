@@ -24,10 +24,11 @@ iref      vdd_periph iref 0.8n
 xmirror   0 iref 0 vdd_periph vdd_periph vbn tail_mirror
 xladder   vdd_pix vdd_periph 0 vdd_periph 0 0 0 tap vth_ladder
 xbuffer   vdd_pix 0 vbn tap vth vth_buffer
-xbias     vdd_pix vdd_periph 0 vth vbn vbp vsp load_bias
+xbias     vdd_pix vdd_periph 0 vth vbn vbp vsp vcl load_bias
 cwire_vth vth 0 65f
 cwire_vbp vbp 0 65f
 cwire_vsp vsp 0 65f
+cwire_vcl vcl 0 65f
 
 *---------------------------------------------------------------- Controls
 * Reset for 8 us with the line precharge inside it, as the controller does.
@@ -64,7 +65,7 @@ cinput_col  req_col 0 5f
 
 *---------------------------------------------------------------- DUT
 xdiode pd_k pd_a photodiode iph={iph}
-xpix vdd_pix vdd_periph 0 veh pd_k pd_a vth vbn vbp vsp reset ack_row 0 0 row_n col_n pixel
+xpix vdd_pix vdd_periph 0 veh pd_k pd_a vth vbn vbp vsp vcl reset ack_row 0 0 row_n col_n pixel
 
 *---------------------------------------------------------------- Control
 .control

@@ -23,7 +23,7 @@ veh     veh        0 {v_eh}
 iref    vdd_periph iref 0.8n
 xmirror 0 iref 0 vdd_periph vdd_periph vbn tail_mirror
 xladder vdd_pix vdd_periph 0 vdd_periph 0 0 0 tap vth_ladder
-xbias   vdd_pix vdd_periph 0 tap vbn vbp vsp load_bias
+xbias   vdd_pix vdd_periph 0 tap vbn vbp vsp vcl load_bias
 
 *---------------------------------------------------------------- Controls
 * Reset clears both latches, then one lock pulse on row and column sets
@@ -36,7 +36,7 @@ rlock_col    lock_drive  lock_col {r_drive}
 
 *---------------------------------------------------------------- DUT
 xdiode pd_k pd_a photodiode iph={iph}
-xpix vdd_pix vdd_periph 0 veh pd_k pd_a tap vbn vbp vsp reset 0 lock_row lock_col
+xpix vdd_pix vdd_periph 0 veh pd_k pd_a tap vbn vbp vsp vcl reset 0 lock_row lock_col
 +    vdd_pix vdd_pix pixel
 
 *---------------------------------------------------------------- Leakage pixel
@@ -45,7 +45,7 @@ xpix vdd_pix vdd_periph 0 veh pd_k pd_a tap vbn vbp vsp reset 0 lock_row lock_co
 * vpix_sense is the sensing supply current.
 vpix_sense vdd_pix_sense 0 {vdd}
 vsense     vn_sense      0 {vdd - 0.1}
-xsense vdd_pix_sense vdd_periph 0 veh vn_sense anode_sense tap vbn vbp vsp reset 0 0 0
+xsense vdd_pix_sense vdd_periph 0 veh vn_sense anode_sense tap vbn vbp vsp vcl reset 0 0 0
 +      vdd_pix_sense vdd_pix_sense pixel
 
 *---------------------------------------------------------------- Control

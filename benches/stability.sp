@@ -21,7 +21,7 @@ xladder vdd_pix vdd_periph 0 vdd_periph 0 0 0 tap vth_ladder
 
 *---------------------------------------------------------------- DUT
 xbuffer vdd_buf 0 vbn tap vth vth_buffer
-xbias   vdd_pix vdd_periph 0 vth vbn vbp vsp load_bias
+xbias   vdd_pix vdd_periph 0 vth vbn vbp vsp vcl load_bias
 
 * Loop-gain probes across each loop's metal strap, which .control opens.
 * Voltage injection toward the strap's driven side, current injection
@@ -105,6 +105,7 @@ xload[13] out1 vbp top13 vdd_pix sky130_fd_pr__pfet_01v8_lvt W=2.5 L=20 nf=1 ad=
 xload[14] out1 vbp top14 vdd_pix sky130_fd_pr__pfet_01v8_lvt W=2.5 L=20 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xload[15] out1 vbp top15 vdd_pix sky130_fd_pr__pfet_01v8_lvt W=2.5 L=20 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 cwire_vbp vbp 0 81f
+cwire_vcl vcl 0 65f
 
 *---------------------------------------------------------------- Control
 .control

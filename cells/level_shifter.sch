@@ -22,16 +22,16 @@ C {devices/lab_pin.sym} 80 -300 0 1 {name=l2 lab=in}
 C {devices/lab_pin.sym} 120 -270 0 0 {name=l3 lab=in_n}
 C {devices/lab_pin.sym} 120 -300 0 0 {name=l4 lab=vdd_pix}
 T {2 nA at slow, 10 pA idle} 150 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 -300 0 0 {name=M2 L=0.15 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 -300 0 0 {name=M2 L=0.15 W=1.4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
+model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 380 -330 0 0 {name=l5 lab=in_n}
 C {devices/lab_pin.sym} 340 -300 0 1 {name=l6 lab=in}
 C {devices/lab_pin.sym} 380 -270 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 380 -300 0 0 {name=l8 lab=vss}
-T {weak hold, trip kept high} 410 -260 0 0 0.2 0.2 {}
+T {lvt, outpulls the leak of M1 at fs 70 C} 410 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 -300 0 0 {name=M3 L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

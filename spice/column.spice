@@ -16,25 +16,25 @@
 xmirror vss iref tail_code2 tail_code1 tail_code0 vbn tail_mirror
 xladder vdd_pix vdd_periph vss vth_code3 vth_code2 vth_code1 vth_code0 tap vth_ladder
 xbuffer vdd_pix vss vbn tap vth vth_buffer
-xbias   vdd_pix vdd_periph vss vth vbn vbp vsp load_bias
+xbias   vdd_pix vdd_periph vss vth vbn vbp vsp vcl load_bias
 
 * ---------------------------------------------------------------- pixels
-xpix0  vdd_pix vdd_periph vss veh pd_k0 pd_a0 vth vbn vbp vsp reset ack_row0 lock_row0 lock_col row_n0 col_n pixel
-xpix1  vdd_pix vdd_periph vss veh pd_k1 pd_a1 vth vbn vbp vsp reset ack_row1 lock_row1 lock_col row_n1 col_n pixel
-xpix2  vdd_pix vdd_periph vss veh pd_k2 pd_a2 vth vbn vbp vsp reset ack_row2 lock_row2 lock_col row_n2 col_n pixel
-xpix3  vdd_pix vdd_periph vss veh pd_k3 pd_a3 vth vbn vbp vsp reset ack_row3 lock_row3 lock_col row_n3 col_n pixel
-xpix4  vdd_pix vdd_periph vss veh pd_k4 pd_a4 vth vbn vbp vsp reset ack_row4 lock_row4 lock_col row_n4 col_n pixel
-xpix5  vdd_pix vdd_periph vss veh pd_k5 pd_a5 vth vbn vbp vsp reset ack_row5 lock_row5 lock_col row_n5 col_n pixel
-xpix6  vdd_pix vdd_periph vss veh pd_k6 pd_a6 vth vbn vbp vsp reset ack_row6 lock_row6 lock_col row_n6 col_n pixel
-xpix7  vdd_pix vdd_periph vss veh pd_k7 pd_a7 vth vbn vbp vsp reset ack_row7 lock_row7 lock_col row_n7 col_n pixel
-xpix8  vdd_pix vdd_periph vss veh pd_k8 pd_a8 vth vbn vbp vsp reset ack_row8 lock_row8 lock_col row_n8 col_n pixel
-xpix9  vdd_pix vdd_periph vss veh pd_k9 pd_a9 vth vbn vbp vsp reset ack_row9 lock_row9 lock_col row_n9 col_n pixel
-xpix10 vdd_pix vdd_periph vss veh pd_k10 pd_a10 vth vbn vbp vsp reset ack_row10 lock_row10 lock_col row_n10 col_n pixel
-xpix11 vdd_pix vdd_periph vss veh pd_k11 pd_a11 vth vbn vbp vsp reset ack_row11 lock_row11 lock_col row_n11 col_n pixel
-xpix12 vdd_pix vdd_periph vss veh pd_k12 pd_a12 vth vbn vbp vsp reset ack_row12 lock_row12 lock_col row_n12 col_n pixel
-xpix13 vdd_pix vdd_periph vss veh pd_k13 pd_a13 vth vbn vbp vsp reset ack_row13 lock_row13 lock_col row_n13 col_n pixel
-xpix14 vdd_pix vdd_periph vss veh pd_k14 pd_a14 vth vbn vbp vsp reset ack_row14 lock_row14 lock_col row_n14 col_n pixel
-xpix15 vdd_pix vdd_periph vss veh pd_k15 pd_a15 vth vbn vbp vsp reset ack_row15 lock_row15 lock_col row_n15 col_n pixel
+xpix0  vdd_pix vdd_periph vss veh pd_k0 pd_a0 vth vbn vbp vsp vcl reset ack_row0 lock_row0 lock_col row_n0 col_n pixel
+xpix1  vdd_pix vdd_periph vss veh pd_k1 pd_a1 vth vbn vbp vsp vcl reset ack_row1 lock_row1 lock_col row_n1 col_n pixel
+xpix2  vdd_pix vdd_periph vss veh pd_k2 pd_a2 vth vbn vbp vsp vcl reset ack_row2 lock_row2 lock_col row_n2 col_n pixel
+xpix3  vdd_pix vdd_periph vss veh pd_k3 pd_a3 vth vbn vbp vsp vcl reset ack_row3 lock_row3 lock_col row_n3 col_n pixel
+xpix4  vdd_pix vdd_periph vss veh pd_k4 pd_a4 vth vbn vbp vsp vcl reset ack_row4 lock_row4 lock_col row_n4 col_n pixel
+xpix5  vdd_pix vdd_periph vss veh pd_k5 pd_a5 vth vbn vbp vsp vcl reset ack_row5 lock_row5 lock_col row_n5 col_n pixel
+xpix6  vdd_pix vdd_periph vss veh pd_k6 pd_a6 vth vbn vbp vsp vcl reset ack_row6 lock_row6 lock_col row_n6 col_n pixel
+xpix7  vdd_pix vdd_periph vss veh pd_k7 pd_a7 vth vbn vbp vsp vcl reset ack_row7 lock_row7 lock_col row_n7 col_n pixel
+xpix8  vdd_pix vdd_periph vss veh pd_k8 pd_a8 vth vbn vbp vsp vcl reset ack_row8 lock_row8 lock_col row_n8 col_n pixel
+xpix9  vdd_pix vdd_periph vss veh pd_k9 pd_a9 vth vbn vbp vsp vcl reset ack_row9 lock_row9 lock_col row_n9 col_n pixel
+xpix10 vdd_pix vdd_periph vss veh pd_k10 pd_a10 vth vbn vbp vsp vcl reset ack_row10 lock_row10 lock_col row_n10 col_n pixel
+xpix11 vdd_pix vdd_periph vss veh pd_k11 pd_a11 vth vbn vbp vsp vcl reset ack_row11 lock_row11 lock_col row_n11 col_n pixel
+xpix12 vdd_pix vdd_periph vss veh pd_k12 pd_a12 vth vbn vbp vsp vcl reset ack_row12 lock_row12 lock_col row_n12 col_n pixel
+xpix13 vdd_pix vdd_periph vss veh pd_k13 pd_a13 vth vbn vbp vsp vcl reset ack_row13 lock_row13 lock_col row_n13 col_n pixel
+xpix14 vdd_pix vdd_periph vss veh pd_k14 pd_a14 vth vbn vbp vsp vcl reset ack_row14 lock_row14 lock_col row_n14 col_n pixel
+xpix15 vdd_pix vdd_periph vss veh pd_k15 pd_a15 vth vbn vbp vsp vcl reset ack_row15 lock_row15 lock_col row_n15 col_n pixel
 
 * ---------------------------------------------------------------- row request lines
 xpull_row0   vdd_pix vss row_n0 precharge0 pullup
@@ -102,6 +102,7 @@ cwire_vth       vth       vss 65f
 cwire_vbn       vbn       vss 65f
 cwire_vbp       vbp       vss 65f
 cwire_vsp       vsp       vss 65f
+cwire_vcl       vcl       vss 65f
 cwire_reset     reset     vss 65f
 cwire_precharge precharge_col vss 65f
 cwire_lock_col  lock_col  vss 65f

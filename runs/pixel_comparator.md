@@ -1,6 +1,6 @@
 # Pixel comparator: attempts at the slow and fast corners
 
-The pixel in cells/pixel.sch now carries a third comparator: a current-source load on the shared gate line vbp, held by the block load_bias, with a clamped first stage and a second stage whose trip also comes from load_bias. Its records come last. The first cut and the second comparator (an n-well servo, never installed) are kept above it. All figures are from the schematic.
+The pixel in cells/pixel.sch now carries a fourth comparator: the third comparator's current-source load on the shared gate line vbp, held by the block load_bias, with its clamp returned to a separate line vcl from load_bias and a trip reference that leaves the clamp nearly off at the trip. Its records come last. The first cut, the second comparator (an n-well servo, never installed) and the third comparator are kept above it. All figures are from the schematic.
 
 ## First cut (replaced)
 
@@ -39,11 +39,11 @@ Noise attempts on attempt 9 at tt: a 100 fF well capacitor 0.40 mV, 200 fF 0.379
 - One of five mismatch samples gives a noise estimate above 2 mV.
 - At slow, out2 to the row request takes about 8.5 us against the 4 us planned for that part.
 
-## Third comparator: load on vbp (installed)
+## Third comparator: load on vbp (replaced)
 
 The first stage is an nfet_01v8_lvt pair (W8 L2, 16 um2 each) on a W2 L10 tail, with a cascode on the threshold side and a pfet_01v8_lvt load (W2.5 L20, 50 um2) on vbp behind a switch that opens in reset and lock. A diode-connected nfet_01v8_lvt (W0.42 L0.42) from out1 to the tail clamps out1, so out1 rests about 60 mV over its balance level and falls through it at the crossing. The second stage is a regular pfet (W0.42 L0.42) from the line vsp with a sink of about five tail units, and it drives the detect pull-down directly. load_bias holds a replica first stage, with both gates on vth, at the point where its clamp carries a reference current, through an OTA on vdd_periph and a source follower onto vbp. vsp comes from eight copies of the second stage at the replica's out1, so the second stage trips at the replica's balance level at every corner. In reset and lock out1 is lifted to vdd_pix and out2 is held low, and only the tail current flows.
 
-Figures of the installed circuit, each from `signoff sim signoff/dome_spike.toml BENCH --corner C`:
+Figures of the third comparator, each from `signoff sim signoff/dome_spike.toml BENCH --corner C`:
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -73,7 +73,7 @@ Attempts, in order. Unless marked, a figure is from a plain ngspice copy at slow
 | 14 | Reference diode L1.0 (more first-stage gain) | signoff sim delay 29.73 / 30.32 / 22.22 us at slow / tt / fast; noise at fast printed nothing (no continuous balance point, the tail feedback of the clamp gives hysteresis there); bias loop 60.7 degrees at fast |
 | 15 | Reference diode L1.5, compensation 2.45 pF | the table above |
 | 16 | Clamp and second stage W0.84 L0.84, load W5 L10 (scratch) | fires correctly at sf 0 C 0.40 V (6.5 us to detect_n), but 31.7 / 36.6 / 28.4 us at slow / tt / fast, the pixel-to-pixel offset no smaller (sigma of the difference 15 mV over 10 samples), and no balance point at fast in the noise bench; not installed |
-| 17 | Replica's eight second stages as separate devices instead of m=8 (installed) | same nominal figures; the replica's mismatch now averages over eight devices |
+| 17 | Replica's eight second stages as separate devices instead of m=8 (kept) | same nominal figures; the replica's mismatch now averages over eight devices |
 
 Offset, `signoff sim signoff/dome_spike.toml comparator_noise --corner tt --samples 10` (each sample has its own load_bias, so the figure holds the replica's offset as well as the pixel's): 8 of the 10 samples have a balance point within 60 mV of the threshold, with offsets of -16.6 to 54.8 mV and a sigma of 23.2 mV (the other two have none, so a pixel of theirs would fire at reset release or not at all). With two pixels on one load_bias (a scratch bench, 10 samples at tt), the pixel-to-pixel difference has a sigma of 23.2 mV over 9 samples, about 16 mV for one pixel, and the rest of the spread is common to the column.
 
@@ -94,3 +94,68 @@ What is still open:
 - The offset is several times the 4 mV planned, and two of ten samples have no balance point within 60 mV. Larger clamp and second-stage devices did not reduce the pixel-to-pixel part (attempt 16). The first suspect is the threshold side's low effective transconductance while the tail node follows V_n, which magnifies the load's and the tail's mismatch; it has not been simulated apart.
 - At sf 0 C 0.40 V the pixel fires before its crossing, and at fs 70 C 0.40 V the row level shifter gives a false request (above).
 - In reset the pixel draws 0.32 nA from vdd_pix at tt and 0.09 nA at fast beside the 1 nA photocurrent, about its tail current (a scratch transient with the pixel on its own supply). No clamp joins vdd_pix to ground any more.
+
+## Fourth comparator: clamp line and a high-gain trip (installed)
+
+The third comparator tripped where its clamp still carried about 61 pA, a third of the 176 pA tail at tt, and that current ran into the tail node. At the trip the pair carried only 55 and 60 pA, out1 was a diode node, and out1 moved 1.65 mV per mV of V_n (DC sweep of a scratch copy at tt). The clamp's and the second stage's mismatch therefore reached the input almost unattenuated. Two changes were made.
+
+- The trip reference in load_bias is eight units of the clamp's own size (nfet_01v8_lvt W0.42 L0.42) in parallel, fed with the same reference current. At the trip the clamp carries one eighth of that current, 3 to 6 pA, so out1 is a high-impedance node there and the first stage's gain at the trip is 10 to 16 (DC sweeps of scratch copies at tt).
+- The clamp no longer returns its current into the pixel's tail, where it took current from the pair. It returns through a switch (open in reset and lock) to a new line vcl, which load_bias holds one cascode drop under vdd_pix with an nfet_01v8_lvt follower from vdd_periph and four sinks of five tail units. The replica's clamp and the eight trip units return to the same line, so the trip tracks vcl at every corner and the pixel's out1 equals the replica's at balance.
+
+The higher gain of the replica stage left the load_bias loop at 34.7 degrees at tt, so the OTA's input pair is now W1 L1 (less gate on the replica's out1) and the compensation capacitor is 50 x 50 um.
+
+The pixel and load_bias each gained a port, vcl, after vsp. spice/column.spice and the delay, comparator_noise, stability, harvest, cint_replica and pixel_leakage benches pass it, with a 65 fF wire estimate in the column, the delay bench and the stability bench.
+
+The following figures of the installed circuit each come from `signoff sim signoff/dome_spike.toml BENCH --corner C`. The delays include the level shifter change described under the crossed corners, which added 0.31 us at slow (33.82 us before it) and nothing at tt and fast.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| delay_us (max 20) | 27.08 | 34.13 | 21.24 |
+| noise_mv (max 2) | 0.329 | 0.403 | 0.414 |
+| efficiency_pct (min 90) | 99.95 | 99.998 | 97.76 |
+| phase_margin_deg (min 60), worst loop | 64.3 (load_bias) | 78.8 (load_bias) | 62.3 (load_bias) |
+| sense_supply_na, harvest bench | 0.254 | 0.260 | 0.235 |
+
+Offset, `signoff sim signoff/dome_spike.toml comparator_noise --corner tt --samples 10`: every sample has a balance point, the offsets run from -8.0 to 8.2 mV with a sigma of 4.37 mV (load_bias's own offset included), and the noise estimate runs from 0.21 to 0.71 mV.
+
+The pixel's supply current while sensing rose from 0.180 to 0.254 nA at tt, because each pixel's load current (about 85 pA at rest) now leaves through vcl instead of flowing back through the tail.
+
+Attempts, in order. Each figure is from `signoff sim` of the delay, comparator_noise or stability bench on a scratch copy of the cells (the same benches, with vcl passed where the cells have it), or from a plain ngspice copy where marked, on the schematic.
+
+| No. | Change | Figure |
+|---|---|---|
+| 1 | Trip reference as eight clamp units, clamp still on the tail | delay 37.80 / 36.11 us at tt / slow; sigma(V_os) 3.4 mV over 10 samples at tt, every sample balanced |
+| 2 | As 1 with three units | delay 33.50 / 32.11 us at tt / slow |
+| 3 | As 1 with clamp and units L4, to lift out1 and keep the cascode in saturation | trip at 0.28 V at tt, cascode drain-source still under 70 mV; delay 39.44 us at tt |
+| 4 | Probe of attempt 1 at tt (plain ngspice copy of the delay run) | at the crossing the clamp put 48 pA into the tail, the pair carried 54 and 59 pA, out1 sat 80 mV over the trip, and the charge balance gave about 6 fF on out1 |
+| 5 | Clamp returned to an ideal copy of the replica's tail through a hold switch (plain ngspice copy of the delay runs, scratch only, replica clamp left on its own tail) | 24.0 / 25.5 us at tt / slow with eight units, 14.9 us at tt with three; part of this is an early trip, since the replica still lost its clamp current to its tail |
+| 6 | Regular nfet clamp and units to ground through a hold switch | trip at 0.169 V at tt and 0.259 V at slow, cascode in triode at tt; dropped |
+| 7 | Clamp, replica clamp and eight units on the vcl line | pixel and replica out1 equal at balance; delay 26.84 / 33.60 / 23.09 us at tt / slow / fast; sigma(V_os) 4.18 mV over 10 samples, every sample balanced; noise 0.325 mV at tt; load_bias 34.7 degrees at tt |
+| 8 | As 7 with three units | delay 21.19 / 29.37 us at tt / slow; sigma(V_os) 12.3 mV over 9 samples, one with no balance point |
+| 9 | As 7 with five units | delay 31.44 us at slow |
+| 10 | As 8 with a second-stage sink of ten units and the detect pull-down W2 | delay 37.03 us at slow |
+| 11 | As 7 with the detect pull-down W2 | delay 34.27 us at slow |
+| 12 | As 7 with the regeneration device L0.5 | delay 33.21 us at slow |
+| 13 | As 7 with the OTA pair W1 L1 | load_bias 44.6 / 68.1 / 42.2 degrees at tt / slow / fast |
+| 14 | As 7 with the compensation capacitor 50 x 50 um | 55.5 / 73.9 / 51.1 degrees |
+| 15 | 13 and 14 together (installed) | 64.3 / 78.8 / 62.3 degrees; delay 27.08 / 33.82 us at tt / slow |
+
+A plain ngspice copy of attempt 7's delay run at slow splits its 33.2 us as follows: out1 reaches the trip 23.3 us after the crossing, out2 reaches 0.2 V 5.4 us later, detect_n falls 3.2 us after that, and the row line and level shifter take 1.3 us. At the crossing out1 is still 34 mV over the trip with 21 pA in the clamp, and the current that pulls out1 down grows by only about 1 pA/us after the crossing, on about 6 fF.
+
+With the whole column, `signoff sim signoff/dome_spike.toml power --corner tt` gives 2.86 nW from the pixel supply (6.36 nA idle, at most 4 nW) and a reset charge of 0.442 pC, the same as before the change, so reset draws no new current.
+
+Crossed corners, from `signoff sim` of a configuration kept outside signoff/ with the same benches (fs at 70 C with vdd_periph 1.62 V and low res and cap, sf at 0 C with 1.98 V and high res and cap). The fs figures include the level shifter change below, the sf figure does not.
+
+| Figure | fs, 70 C, 0.55 V | fs, 70 C, 0.40 V | sf, 0 C, 0.40 V |
+|---|---|---|---|
+| delay_us | 26.26 | 29.29 | the row request 140 us before the crossing |
+
+At sf 0.40 V the load cannot carry the replica's half tail even with vbp at ground, so the load_bias loop sits at its lower end with the replica's out1 at 0.077 V and vsp set from that level. The pixel's own load then carries less than its starved threshold-side device, out1 falls onto vcl about 150 mV before the crossing, and the second stage fires (plain ngspice copy of the run). A load of W5 L10 (four times the W/L, same area) fired earlier still, 175 us before the crossing (`signoff sim` of a scratch copy). The load needs more drive at sf and 0 C than its gate line can give from ground.
+
+At fs 0.40 V the false request came from the level shifters, not from the pixel: with the line idle at 0.40 V the shifter's input inverter stayed at 0.33 V, because its lvt pfet (Vsg = 0) leaked 4.8 nA while the regular nfet passed only 1.4 nA with 0.40 V on its gate, and the output sat between 0.2 and 0.9 V. The input pull-down in cells/level_shifter.sch is now an nfet_01v8_lvt W1.4 L0.15. On the shifter alone (plain ngspice, input from 0.40 V through 10 kohm onto 0.7 pF, 200 ns fall) this brings the idle inverter output from 0.335 V to 0.046 V at fs 0.40 V and moves the delay at slow from 1.56 to 1.76 us. Wider pull-downs (lvt W2, W4) gave 20 and 7 mV at fs and 1.89 and 2.31 us at slow, a regular nfet W0.84 or a longer pfet (L1.3) did not hold the output low at fs, and a regular nfet in place of the lvt hold pull-down held it but took 8.5 us at slow.
+
+What is still open:
+
+- request_delay misses its 20 us at every corner. The first stage takes about 23 us at slow to bring out1 to the trip, because out1 still lags its balance level by 34 mV at the crossing and only the pair's growing differential current (about 1 pA/us into 6 fF) pulls it down. Three trip units instead of eight gave 21.2 us at tt but 29.4 us at slow and 12 mV of offset. The second stage and detect pull-down add about 8.6 us at slow against the 2 us budgeted.
+- At sf 0 C 0.40 V the pixel fires before its crossing (above).
+- The power bench's vth_line row, 0.521% (at most 0.5) at tt, is missed. No figure of that row exists for the third comparator, so it is not known whether the change moved it.
