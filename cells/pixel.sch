@@ -147,18 +147,6 @@ C {devices/lab_pin.sym} 580 1280 0 0 {name=l52 lab=hold_n}
 C {devices/lab_pin.sym} 620 1310 0 0 {name=l53 lab=vcl}
 C {devices/lab_pin.sym} 620 1280 0 0 {name=l54 lab=vss}
 T {clamp open in reset and lock} 660 1230 0 0 0.2 0.2 {}
-C {devices/capa.sym} 600 1440 0 0 {name=C7 m=1 value=1f}
-C {devices/lab_pin.sym} 600 1410 0 0 {name=l55 lab=vcl}
-C {devices/lab_pin.sym} 600 1470 0 0 {name=l56 lab=vss}
-T {vcl stub} 660 1390 0 0 0.2 0.2 {}
-C {devices/capa.sym} 600 1600 0 0 {name=C2 m=1 value=2f}
-C {devices/lab_pin.sym} 600 1570 0 0 {name=l57 lab=out1}
-C {devices/lab_pin.sym} 600 1630 0 0 {name=l58 lab=vss}
-T {out1 wire, about 15 um} 660 1550 0 0 0.2 0.2 {}
-C {devices/capa.sym} 600 1760 0 0 {name=C3 m=1 value=1f}
-C {devices/lab_pin.sym} 600 1730 0 0 {name=l59 lab=vbp}
-C {devices/lab_pin.sym} 600 1790 0 0 {name=l60 lab=vss}
-T {vbp stub} 660 1710 0 0 0.2 0.2 {}
 T {second stage and regeneration} 1180 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M17 L=0.42 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -214,10 +202,6 @@ C {devices/lab_pin.sym} 1180 800 0 0 {name=l82 lab=ack_n}
 C {devices/lab_pin.sym} 1220 830 0 0 {name=l83 lab=vss}
 C {devices/lab_pin.sym} 1220 800 0 0 {name=l84 lab=vss}
 T {regeneration off while ack_row is high} 1260 750 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 960 0 0 {name=C4 m=1 value=1f}
-C {devices/lab_pin.sym} 1200 930 0 0 {name=l85 lab=out2}
-C {devices/lab_pin.sym} 1200 990 0 0 {name=l86 lab=vss}
-T {out2 wire} 1260 910 0 0 0.2 0.2 {}
 T {level conversion and requests} 1780 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 0 0 0 {name=M19 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -288,10 +272,6 @@ C {devices/lab_pin.sym} 1820 1090 0 0 {name=l115 lab=column_stack}
 C {devices/lab_pin.sym} 1780 1120 0 0 {name=l116 lab=ack_row}
 C {devices/lab_pin.sym} 1820 1150 0 0 {name=l117 lab=vss}
 C {devices/lab_pin.sym} 1820 1120 0 0 {name=l118 lab=vss}
-C {devices/capa.sym} 1800 1280 0 0 {name=C5 m=1 value=1.5f}
-C {devices/lab_pin.sym} 1800 1250 0 0 {name=l119 lab=detect_n}
-C {devices/lab_pin.sym} 1800 1310 0 0 {name=l120 lab=vss}
-T {detect_n wire} 1860 1230 0 0 0.2 0.2 {}
 T {mode latch, reset dominant} 2380 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=M27 L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -471,7 +451,3 @@ C {devices/lab_pin.sym} 3620 1090 0 0 {name=l205 lab=ack_n}
 C {devices/lab_pin.sym} 3580 1120 0 0 {name=l206 lab=ack_row}
 C {devices/lab_pin.sym} 3620 1150 0 0 {name=l207 lab=vss}
 C {devices/lab_pin.sym} 3620 1120 0 0 {name=l208 lab=vss}
-C {devices/capa.sym} 3600 1280 0 0 {name=C6 m=1 value=2.5f}
-C {devices/lab_pin.sym} 3600 1250 0 0 {name=l209 lab=hold}
-C {devices/lab_pin.sym} 3600 1310 0 0 {name=l210 lab=vss}
-T {hold wire, across the pixel} 3660 1230 0 0 0.2 0.2 {}

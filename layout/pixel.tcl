@@ -22,6 +22,7 @@ set rows {
     {M16 nfet_01v8     0.42 0.15 vdd_pix      hold         out1}
     {M49 nfet_01v8     0.42 0.15 out2         hold         vss}
     {M15 nfet_01v8     0.42 0.15 regen        ack_n        vss}
+    {M51 nfet_01v8     0.42 0.15 clamp_low    hold_n       vcl}
   }}
   {nfet vss {
     {D1  nfet_01v8_lvt 4    2    vss          vss          vss}
@@ -31,7 +32,7 @@ set rows {
     {M7b nfet_01v8_lvt 4    2    vdd_pix      pd_k         tail}
     {D2  nfet_01v8_lvt 4    2    vss          vss          vss}
     {M10 nfet_01v8_lvt 1    0.5  out1         vdd_pix      cascode}
-    {M13 nfet_01v8_lvt 0.42 0.42 out1         out1         tail}
+    {M13 nfet_01v8_lvt 0.42 0.42 out1         out1         clamp_low}
     {M14 nfet_01v8_lvt 0.42 1    out1         out2         regen}
     {M19 nfet_01v8_lvt 1    0.15 detect_n     out2         vss}
   }}
@@ -81,7 +82,7 @@ set rows {
   }}
 }
 
-set ports {vdd_pix vdd_periph vss veh pd_k pd_a vth vbn vbp vsp reset ack_row
+set ports {vdd_pix vdd_periph vss veh pd_k pd_a vth vbn vbp vsp vcl reset ack_row
            lock_row lock_col req_row_n req_col_n}
 
 # ---------------------------------------------------------------- rules
