@@ -74,14 +74,18 @@ kept outside the project.
     script. Run: plain ngspice copies of signoff sim uniform at tt, seed 5,
     with the first circuit.
 
-1.9 First stage lags its input
-    The clamp that holds out1 near the second stage's trip returns to the
-    pixel's own tail node, which follows V_n until the crossing. out1
-    therefore moves with the tail and needs 15 to 25 us after the crossing
-    to reach its balance level, and the request takes 29.8 us at tt and
-    29.1 us at slow. An ideal stiff clamp line gave 10.1 us at tt and
-    21.6 us at slow in a scratch run. Open. Runs: signoff sim delay at tt
-    and slow; scratch copies at slow (runs/pixel_comparator.md).
+1.9 First stage lags its input (open)
+    With the clamp returned to the pixel's own tail node, which follows V_n
+    until the crossing, out1 moved with the tail and the request took
+    29.8 us at tt and 29.1 us at slow. With the clamp on the line vcl
+    (item 1.16) out1 still rests 34 mV above the trip at the crossing, and
+    only the pair's growing differential current, about 1 pA/us into about
+    6 fF, pulls it down: 23.3 us to the trip at slow, then 5.4 us for the
+    second stage, 3.2 us for the detect node and 1.3 us for the line and
+    shifter. The request takes 27.08 us at tt, 34.13 us at slow and
+    21.24 us at fast. Fewer trip units shorten it (21.2 us at tt) but bring
+    the offset back (12.3 mV). Open. Runs: signoff sim delay at tt, slow
+    and fast; scratch copies at slow (runs/pixel_comparator.md).
 
 1.10 Second-stage trip off by the narrow-width effect
     A single W3.36 follower for vsp put the second stage's trip 60 mV from
@@ -106,18 +110,44 @@ kept outside the project.
     transfer curve, so the noise bench found no balance point at fast. The
     diode is L = 1.5 um. Run: signoff sim comparator_noise at fast.
 
-1.14 Offset of the clamped stage (open)
+1.14 Offset of the clamped stage
     Over 10 samples at tt only 8 find a balance point within 60 mV, and
     those spread with a sigma of 23 mV, about 16 mV from pixel to pixel.
     The second stage trips where the clamp still conducts, so out1 is a low
     impedance there and the clamp's and the second stage's mismatch reach
-    the input almost unattenuated. Open. Run: signoff sim comparator_noise
-    at tt with 10 samples; a scratch bench with two pixels on one load_bias.
+    the input almost unattenuated. Fixed as item 1.16. Run: signoff sim
+    comparator_noise at tt with 10 samples; a scratch bench with two pixels
+    on one load_bias.
 
 1.15 Early firing at sf (open)
     At sf, 0 C and 0.40 V the load needs vbp below ground, the bias loop
     sits at its lower end, and out2 rises about 120 us before the crossing.
     Open. Run: crossed-corner configuration, delay at sf_cold_low.
+
+1.16 Clamp current stole the pair's tail
+    In the third comparator the trip reference left the clamp carrying
+    61 pA into the pixel's tail at the trip, so the first stage's gain
+    there was only 1.65 and the clamp's and the second stage's mismatch
+    reached the input (item 1.14). The trip reference is now eight
+    clamp-sized units, and the clamp returns through a switch to the line
+    vcl from load_bias instead of to the tail. sigma(V_os) is 4.37 mV over
+    10 samples at tt, every sample with a balance point. Run: signoff sim
+    comparator_noise at tt with 10 samples.
+
+1.17 Phase margin of load_bias at tt
+    Once the replica's out1 had its full gain, the load_bias loop kept only
+    34.7 degrees at tt. The OTA pair is now W1 L1 and its compensation MIM
+    50 x 50 um, which gives 64.3, 78.8 and 62.3 degrees at tt, slow and
+    fast. Run: signoff sim stability at tt, slow and fast.
+
+1.18 Operating point lost under mismatch (open)
+    With load_bias in the column, two of three mismatch samples of the
+    uniform bench at tt found no operating point: dynamic gmin, true gmin
+    and source stepping failed, and ngspice fell back to a transient start.
+    Such runs are voided by the figures script (item 1.8), so the fpn row
+    has no value from them. A higher iteration limit and more stepping did
+    not help. Open. Run: signoff sim uniform at tt with 3 samples, and
+    operating-point copies of sample 1.
 
 2. Request line and level shifter
 =================================
@@ -160,6 +190,13 @@ kept outside the project.
     precharge line per row and one for the column line: all of them in
     reset, and after an event only the served row's line and the column
     line. Run: signoff sim uniform at tt with 2 samples.
+
+2.7 False request at fs and 0.40 V
+    At fs, 70 C and 0.40 V the lvt pfet of the shifter's input inverter
+    leaked 4.8 nA at zero gate drive, against 1.4 nA from the regular nfet
+    pull-down, and the output sat at 0.6 to 0.9 V, a false request. The
+    pull-down is now an lvt nfet W1.4 L0.15, which adds 0.31 us at slow.
+    Run: crossed-corner configuration, delay at fs_hot_low.
 
 3. Threshold ladder and buffer
 ==============================
