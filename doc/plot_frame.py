@@ -50,7 +50,7 @@ def main(argv):
     bottom.set_xlim(-0.1, 6.0)
     bottom.grid(alpha=0.3)
     run = argv[3] if len(argv) == 4 else str(found[0].parent)
-    figure.suptitle(f"One frame, schematic, corner {found[0].parent.name} (run: {run})", fontsize=9)
+    figure.suptitle(f"One frame, extracted pixel, corner {found[0].parent.name} (run: {run})", fontsize=9)
     figure.tight_layout()
     figure.savefig(argv[2], dpi=90)
     return 0
