@@ -38,8 +38,11 @@ xpix vdd_pix vdd_periph 0 veh pd_k pd_a vth vbn vbp vsp vcl reset 0 0 0 vdd_pix 
 *---------------------------------------------------------------- Control
 .control
 save i(vsense) v(reset)
-tran 20n 60u
-meas tran i_vn avg i(vsense) from=30u to=60u
+
+* The tail and cascode nodes couple about 0.1 pF onto V_n and settle for
+* some 100 us after reset, so the average is taken well after that.
+tran 50n 400u
+meas tran i_vn avg i(vsense) from=300u to=400u
 let vn_leakage_pa = abs(i_vn) * 1e12
 print vn_leakage_pa
 .endc
