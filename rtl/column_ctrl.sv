@@ -11,7 +11,7 @@ module column_ctrl #(
     parameter int CHARGE_CYCLES = 2,
     parameter int QUIET_CYCLES  = 4,
     parameter int WAIT_CYCLES   = 32,
-    parameter int SETTLE_CYCLES = 524288,
+    parameter int SETTLE_CYCLES = 1048576,
     parameter logic [3:0]  RESET_CODE    = 4'd8,
     parameter logic [15:0] FRAME_TIMEOUT = 16'hFFFF
 ) (
