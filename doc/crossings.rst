@@ -11,7 +11,8 @@ started with ``make crossings``, which runs
 ``signoff sim crossings/crossings.toml BENCH --corner NAME --samples 0`` for
 every bench and corner and leaves each run in
 ``build/crossings/NAME/BENCH``. Every figure below comes from the schematic
-of the first circuit, with no mismatch.
+of the load_bias comparator (commit 3f848b5 and the hold of 2^20 cycles),
+with no mismatch, from ``make -k -j3 crossings`` in a clean clone.
 
 1. Corners
 ==========
@@ -73,9 +74,9 @@ nominal.
      - 27 C
      - low
 
-The blocks and their benches are: the ladder (ladder), the V_th buffer loop
-(stability) and the pixel (delay, harvest and comparator_noise). The
-load_bias loop joins the stability bench with the new pixel.
+The blocks and their benches are: the ladder (ladder), the V_th buffer and
+load_bias loops (stability) and the pixel with load_bias (delay, harvest and
+comparator_noise).
 
 2. Threshold ladder
 ===================
@@ -84,7 +85,7 @@ The ladder bench ramps the supplies from zero and reports the settling of
 the tap and the V_th line to 0.1% of the swing (settle_us), the recovery of
 the V_th line after a step from code 0 to 15 and back (code_step_settle_us)
 and the coarsest tap step (max_step_pct, at most 4%). The settle_hold row
-holds settle_us to the power-up hold, 32768 us at the time of these runs.
+holds settle_us to the power-up hold of 2^20 cycles (1,048,576 us).
 
 .. list-table::
    :header-rows: 1
@@ -101,7 +102,7 @@ holds settle_us to the power-up hold, 32768 us at the time of these runs.
      - 238,898
      - 77,878
      - 2.8 pA
-     - settle_hold missed
+     - met
    * - ff_hot_low
      - 2.857%
      - 717
@@ -125,7 +126,7 @@ holds settle_us to the power-up hold, 32768 us at the time of these runs.
      - 888,188
      - 404,850
      - 0.41 pA
-     - settle_hold missed
+     - met
    * - tt_rc_high
      - 2.857%
      - 1,334
@@ -142,73 +143,79 @@ holds settle_us to the power-up hold, 32768 us at the time of these runs.
 The step row is met everywhere. In sf_cold_low the string's pfet_01v8_lvt
 elements sit at their weakest, the string carries 0.41 pA and the tap is a
 source of 221 Gohm, so the ladder needs 888 ms to settle from a supply ramp
-and 405 ms after a code step. Both cold corners miss the settle_hold row
-as it stands. At sf_cold_low the V_th buffer also draws only 0.30 nA,
-below its 1 nA floor, and its offset reaches -5.4 mV.
+and 405 ms after a code step. A first hold of 2^15 cycles missed both cold
+corners, and 2^19 cycles, sized from the slow corner, still missed
+sf_cold_low, so the hold is now 2^20 cycles. At sf_cold_low the V_th buffer
+also draws only 0.30 nA, below its 1 nA floor, and its offset reaches
+-5.4 mV.
 
-3. V_th buffer loop
-===================
+3. Feedback loops
+=================
 
-The stability bench measures the buffer's loop gain at its real load. The
-row asks for a phase margin of at least 60 degrees.
+The stability bench measures the loop gain of the V_th buffer and of
+load_bias at their real loads. The row asks for a phase margin of at least
+60 degrees on the worse of the two.
 
 .. list-table::
    :header-rows: 1
    :widths: 18 18 18 18 14
 
    * - Corner
-     - Phase margin
-     - Unity gain
-     - DC loop gain
+     - Buffer margin
+     - load_bias margin
+     - vbp
      - Status
    * - ss_cold_high
-     - 77.2 deg
-     - 1.87 kHz
-     - 38.1 dB
+     - 79.6 deg
+     - 70.6 deg
+     - 0.174 V
      - met
    * - ff_hot_low
-     - 79.8 deg
-     - 1.85 kHz
-     - 34.0 dB
+     - 82.1 deg
+     - 82.9 deg
+     - 0.371 V
      - met
    * - fs_hot_high
-     - 84.7 deg
-     - 1.59 kHz
-     - 32.3 dB
+     - 86.0 deg
+     - 106.7 deg
+     - 0.556 V
      - met
    * - fs_hot_low
-     - 85.9 deg
-     - 1.31 kHz
-     - 28.6 dB
+     - 87.1 deg
+     - 74.8 deg
+     - 0.417 V
      - met
    * - sf_cold_low
-     - 97.2 deg
-     - 47 Hz
-     - 16.7 dB
-     - met
+     - not measured
+     - no unity-gain crossing
+     - at ground
+     - failed
    * - tt_rc_high
-     - 78.5 deg
-     - 1.71 kHz
-     - 36.7 dB
+     - 80.7 deg
+     - 66.8 deg
+     - 0.227 V
      - met
    * - tt_rc_low
-     - 76.6 deg
-     - 1.98 kHz
-     - 36.7 dB
+     - 79.4 deg
+     - 61.4 deg
+     - 0.227 V
      - met
 
-The margin holds everywhere. At sf_cold_low the buffer's own bias falls to
-0.30 nA, so its unity-gain frequency drops to 47 Hz (a time constant of
-3.4 ms for the recovery of the line after a kick) and its offset, from the
-ladder bench at the same corner, grows to -5.4 mV.
+At sf_cold_low the lvt load cannot carry the replica's half tail even with
+vbp at ground, so the load_bias loop sits at its lower end, has no gain and
+gives the bench no unity-gain crossing. At fs_hot_high the loop gain is only
+7.9 dB at DC, and the margin is large for the same reason. The lowest
+margin with the loop in regulation is 61.4 degrees, with resistors and
+capacitors low at tt.
 
 4. Pixel
 ========
 
-The delay bench runs one pixel at 1 nA with its line, keeper and shifter
-(request_delay, at most 20 us). The harvest bench runs one locked pixel at
-1 nA into V_EH at 0.15 V (harvest, at least 90%). The comparator_noise bench
-runs .noise at the first stage's balance point (at most 2 mV).
+The delay bench runs one pixel at 1 nA with load_bias, its line, keeper,
+shifter and a grant from kit flip-flops (request_delay, at most 20 us). The
+harvest bench runs one locked pixel at 1 nA into V_EH at 0.15 V (harvest,
+at least 90%). The comparator_noise bench runs .noise at the first stage's
+balance point (at most 2 mV), and prints no figure when it finds none.
 
 .. list-table::
    :header-rows: 1
@@ -219,51 +226,53 @@ runs .noise at the first stage's balance point (at most 2 mV).
      - efficiency_pct
      - noise_mv
    * - ss_cold_high
-     - 24.34, missed
+     - 23.36, missed
      - 99.998
-     - 0.175
+     - 0.319
    * - ff_hot_low
-     - no request, failed
+     - 14.01
      - 97.76
-     - 11.47, missed
+     - no figure, failed
    * - fs_hot_high
-     - no request, failed
+     - 21.60, missed
      - 97.84
-     - 21.82, missed
+     - no figure, failed
    * - fs_hot_low
-     - no request, failed
+     - 30.01, missed
      - 97.84
-     - 152.2, missed
+     - no figure, failed
    * - sf_cold_low
-     - -189.9, failed
+     - 42.01, missed
      - 99.995
-     - 81.55, missed
+     - no figure, failed
    * - tt_rc_high
-     - 16.69
+     - 23.53, missed
      - 99.95
-     - 0.361
+     - 0.338
    * - tt_rc_low
-     - 15.94
+     - 22.68, missed
      - 99.95
-     - 0.361
+     - 0.338
 
-The first circuit's comparator fails wherever its lvt mirror load is out of
-balance with the tail. At ff_hot_low and in both fs corners the load leaks
-above the 0.2 nA tail, the first stage never trips, the delay bench finds no
-request and the noise bench finds no balance point (offset at its 30 mV
-search edge, DC gain below 1). At sf_cold_low the pixel requests 15 us
-after reset, 190 us before its node crosses V_th, so the printed delay is
-negative and is not taken as a value. In the same corner the sensing pixel
-draws 135 uA from its supplies in the harvest bench, against 0.19 to 22 nA
-elsewhere. At ss_cold_high the request takes 24.3 us, over the 20 us limit,
-as it does at slow.
-
-The locked pixel delivers at least 97.8% of its photocurrent at every
-crossed corner.
+The pixel fires at every crossed corner, and the level shifter no longer
+gives a false request at fs_hot_low. The request misses 20 us everywhere
+but at ff_hot_low, as it does at the sign-off corners (27.08, 34.13 and
+21.24 us at tt, slow and fast), because the first stage needs 15 to 25 us
+to bring out1 from its clamp to the trip. At sf_cold_low the delay is
+42 us with vbp at ground; a scratch run before the level shifter's change
+saw the request 140 us before the crossing there, and the early firing of
+the load at sf remains open. The noise bench printed no figure at four
+corners because its latch did not come up in sensing mode (the sensing
+node read 0 to 0.51 V): the bench holds reset at 0.3 V to keep the DC
+solver off the latch's metastable point, and at these corners that is not
+enough. The locked pixel delivers at least 97.8% of its photocurrent at
+every crossed corner.
 
 5. Runs
 =======
 
 Each figure above names its run by corner and bench:
 ``signoff sim crossings/crossings.toml BENCH --corner NAME --samples 0``,
-from ``make -k crossings``. The 35 runs took 747 s of one thread in all.
+from ``make -k -j3 crossings``. The first circuit's 35 runs took 747 s of
+one thread in all; the runs above shared the machine with a CI run and
+were not timed.
