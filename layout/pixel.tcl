@@ -10,48 +10,47 @@ drc off
 # Rows from the bottom. Each device is {name type w l drain gate source}.
 # nfets sit on the substrate (vss); pfets in a row share one n-well, tied
 # to the row's well net. The pair is split into two units a side, drawn
-# ABBA between two shorted dummies.
+# ABBA between two shorted dummies. A device's drain takes its right-hand
+# contact, so the entries are turned to bring shared nodes together.
 
 set rows {
   {nfet vss {
-    {M3  nfet_01v8     0.42 4    pd_a         sensing      vss}
-    {M4  nfet_01v8     0.42 4    veh          locked       pd_a}
     {M2  nfet_01v8     0.42 1.2  pd_k         locked       vss}
     {M1  nfet_01v8     0.42 0.5  vdd_pix      reset        pd_k}
     {M6  nfet_01v8     0.42 0.15 tail         sensing      tail_switch}
-    {M16 nfet_01v8     0.42 0.15 vdd_pix      hold         out1}
-    {M49 nfet_01v8     0.42 0.15 out2         hold         vss}
-    {M15 nfet_01v8     0.42 0.15 regen        ack_n        vss}
-    {M51 nfet_01v8     0.42 0.15 clamp_low    hold_n       vcl}
-  }}
-  {nfet vss {
-    {D1  nfet_01v8_lvt 4    2    vss          vss          vss}
-    {M7a nfet_01v8_lvt 4    2    vdd_pix      pd_k         tail}
-    {M9a nfet_01v8_lvt 4    2    cascode      vth          tail}
-    {M9b nfet_01v8_lvt 4    2    cascode      vth          tail}
-    {M7b nfet_01v8_lvt 4    2    vdd_pix      pd_k         tail}
-    {D2  nfet_01v8_lvt 4    2    vss          vss          vss}
-    {M10 nfet_01v8_lvt 1    0.5  out1         vdd_pix      cascode}
-    {M13 nfet_01v8_lvt 0.42 0.42 out1         out1         clamp_low}
-    {M14 nfet_01v8_lvt 0.42 1    out1         out2         regen}
-    {M19 nfet_01v8_lvt 1    0.15 detect_n     out2         vss}
-  }}
-  {nfet vss {
     {M5  nfet_01v8     2    10   tail_switch  vbn          vss}
-    {M18 nfet_01v8     4    2    out2         vbn          vss}
-    {M23 nfet_01v8     0.42 0.15 fired        detect_n     vss}
-    {M24 nfet_01v8     0.42 0.15 req_row_n    fired        vss}
-    {M25 nfet_01v8     0.42 0.15 req_col_n    fired        column_stack}
-    {M26 nfet_01v8     0.42 0.15 column_stack ack_row      vss}
+    {M3  nfet_01v8     0.42 4    pd_a         sensing      vss}
+    {M4  nfet_01v8     0.42 4    veh          locked       pd_a}
+  }}
+  {nfet vss {
+    {M16 nfet_01v8     0.42 0.15 vdd_pix      hold         out1}
+    {M13 nfet_01v8_lvt 0.42 0.42 clamp_low    out1         out1}
+    {M51 nfet_01v8     0.42 0.15 vcl          hold_n       clamp_low}
+    {M10 nfet_01v8_lvt 1    0.5  cascode      vdd_pix      out1}
+    {M14 nfet_01v8_lvt 0.42 1    regen        out2         out1}
+    {M15 nfet_01v8     0.42 0.15 vss          ack_n        regen}
+    {M49 nfet_01v8     0.42 0.15 vss          hold         out2}
+    {M18 nfet_01v8     4    2    vss          vbn          out2}
+    {M19 nfet_01v8_lvt 1    0.15 vss          out2         detect_n}
+    {D1  nfet_01v8_lvt 4    2    vss          vss          vss}
+    {M9a nfet_01v8_lvt 4    2    tail         vth          cascode}
+    {M7a nfet_01v8_lvt 4    2    vdd_pix      pd_k         tail}
+    {M7b nfet_01v8_lvt 4    2    tail         pd_k         vdd_pix}
+    {M9b nfet_01v8_lvt 4    2    cascode      vth          tail}
+    {D2  nfet_01v8_lvt 4    2    vss          vss          vss}
   }}
   {pfet vdd_pix {
-    {M12 pfet_01v8_lvt 2.5  20   out1         vbp          load_top}
-    {M11 pfet_01v8_lvt 0.42 0.35 load_top     hold         vdd_pix}
+    {M12 pfet_01v8_lvt 2.5  20   load_top     vbp          out1}
+    {M11 pfet_01v8_lvt 0.42 0.35 vdd_pix      hold         load_top}
   }}
   {pfet vsp {
     {M17 pfet_01v8     0.42 0.42 out2         out1         vsp}
   }}
   {nfet vss {
+    {M23 nfet_01v8     0.42 0.15 fired        detect_n     vss}
+    {M24 nfet_01v8     0.42 0.15 req_row_n    fired        vss}
+    {M25 nfet_01v8     0.42 0.15 req_col_n    fired        column_stack}
+    {M26 nfet_01v8     0.42 0.15 column_stack ack_row      vss}
     {M28 nfet_01v8     0.42 0.15 reset_n      reset        vss}
     {M31 nfet_01v8     0.42 0.15 locked       reset        vss}
     {M32 nfet_01v8     0.42 0.15 locked       sensing      vss}
@@ -178,6 +177,11 @@ set cell_right [expr {max($cell_right, 23.86)}]
 # ---------------------------------------------------------------- spines
 # A net used in more than one channel gets a metal1 spine in the margin
 # on the side nearer its stubs; pd_k and vss also take the plates of C_int.
+# The comparator's high-impedance nodes take the innermost spines, next to
+# their devices at the left end of the rows, to keep their wiring short,
+# with an empty slot between them against sidewall coupling.
+
+set fast_nets {out1 out2 detect_n clamp_low tail cascode}
 
 set net_x {}
 set net_channels {}
@@ -195,11 +199,18 @@ foreach stub $stubs {
         dict lappend net_channels $net $channel
     }
 }
-dict for {net channels} $net_channels {
+set order [dict keys $net_channels]
+set order [concat $fast_nets [lmap net $order { expr {$net in $fast_nets ? [continue] : $net} }]]
+foreach net $order {
+    if {![dict exists $net_channels $net]} { continue }
+    set channels [dict get $net_channels $net]
     if {[llength $channels] < 2 && $net ni {pd_k vss}} { continue }
     set xs [dict get $net_x $net]
     set mean [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]
-    if {$mean < $cell_right / 2 || $net in {pd_k vss}} {
+    if {$net in $fast_nets} {
+        dict set spines $net $spine_left
+        set spine_left [expr {$spine_left - 2 * $pitch}]
+    } elseif {$mean < $cell_right / 2 || $net in {pd_k vss}} {
         dict set spines $net $spine_left
         set spine_left [expr {$spine_left - $pitch}]
     } else {
