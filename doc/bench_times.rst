@@ -2,63 +2,100 @@
 dome-spike bench times
 ======================
 
-1. Times at the typical corner
-==============================
+1. Budget
+=========
 
-Each bench runs as one ngspice process on one thread. The times below are
-wall-clock times of each run at tt, read from its run folder in the CI run
-of ``.ci/run`` on commit 0762b3e, where signoff ran eight runs at once on
-an 8-core machine. A sampled bench gives the range over its samples. All
-runs simulate the schematic.
+The whole sign-off must fit in 200 minutes of one thread, no single run
+may exceed 15 minutes, and CI must finish within 30 minutes on 8 cores.
+Every bench runs as one ngspice process on one thread. The times below are
+user times of single runs, from ``/usr/bin/time`` around plain ngspice
+copies of signoff's decks or from the runs named, unless a line says that
+it is a wall time under load.
+
+2. Time of each bench
+=====================
+
+The following table gives the time of one run of each bench, the number of
+runs that sign-off makes, and their sum.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 40 18
+   :widths: 18 34 14 10 14
 
    * - Bench
-     - Simulated
-     - Time at tt
-   * - column
-     - whole column and controller, 6.1 ms, 16 events
-     - 983 s
+     - Source of the figure
+     - One run
+     - Runs
+     - Sum
    * - uniform
-     - whole column and controller, 0.75 ms, 16 events close together
-     - 798 to 975 s a sample
-   * - power
-     - whole column, 1.3 ms, no event
-     - 88 s
+     - plain copy of sample 1 at tt, first circuit, final rig options
+     - 389 s
+     - 30
+     - 195 min
+   * - column
+     - ``signoff sim column --corner tt``, first circuit, final rig
+     - 528 s
+     - 3
+     - 26 min
    * - delay
-     - one pixel with its line, keeper and shifter
-     - 108 s
+     - ``signoff sim delay``, load_bias comparator, shared load
+     - 139 to 141 s
+     - 3
+     - 7 min
+   * - power
+     - ``signoff sim power --corner tt``, load_bias comparator, shared load
+     - 118 s
+     - 3
+     - 6 min
    * - ladder
-     - ladder and buffer, 16 codes and a supply ramp
-     - 36 to 40 s a sample
+     - ``signoff sim ladder``, 10 samples each at tt, slow and fast
+     - 14 to 24 s
+     - 30
+     - 10 min
    * - harvest
-     - two pixels, 100 us
-     - 30 s
+     - ``signoff sim harvest``, load_bias comparator, shared load
+     - 23 to 66 s
+     - 3
+     - 2 min
+   * - comparator_noise, stability
+     - ``signoff sim``, load_bias comparator
+     - 4 to 8 s
+     - 6
+     - 1 min
    * - frame_timeout
-     - controller alone in Icarus, 40 ms
-     - 6 s
-   * - stability
-     - buffer loop gain, AC
-     - 2 s
-   * - comparator_noise
-     - comparator .noise
-     - 1 s
+     - ``signoff sim frame_timeout`` (Icarus)
+     - 18 s
+     - 1
+     - 0.3 min
+   * - pixel_leakage, DRC, LVS, extraction
+     - ``signoff run signoff/pixel.toml``
+     - 20 s
+     - 1
+     - 0.5 min
+   * - planted faults
+     - harvest at three corners, LVS of the layout fault
+     - 
+     - 
+     - 2 min
 
-The longest single run was the column bench at slow, 989 s. The whole CI
-run took about 52 minutes, of which the spec check took 2,784 s: the 30
-samples of the uniform bench dominate it.
+The sum is about 250 minutes of one thread, 25% over the budget, and the
+uniform bench alone takes 195 minutes of it. Its 389 s per sample split
+into about 100 s of netlist parsing (the kit's model header and some 1,800
+instances, 410 of them in kit buffers), 33 s for the operating point and
+about 250 s of transient, most of it in the readout, where each controller
+output edge costs 20 to 60 time points. No single run exceeds 15 minutes
+when it runs alone.
 
-2. Trim bench estimate
-======================
+3. Steps taken
+==============
 
-The trim bench is not built yet. At slow the ladder settles in 16.8 to
-18.0 ms after a code step (ladder bench at slow, 10 samples), so each
-trial of the search needs a settle hold of about 18,000 cycles. Four bits
-and one last comparison make five trials, each with about 0.5 ms of
-integration at 500 pA, so about 93 ms of simulated time at slow. The power
-bench, the whole column with no event, simulates 1.3 ms in 88 s, so the
-trim bench would take about 105 minutes on one thread with the column's
-1 us maximum step. It needs a longer step during the settle holds, or a
-faster ladder, before it can run in CI.
+Any XSPICE device makes ngspice cut trtol from 7 to 1 for the whole
+circuit. The column rig sets xtrtol back to 7, and gmin and abstol to 1e-15
+and 1e-13, which converge the operating point by gmin stepping. A uniform
+sample fell from 705 s to 389 s and a column run from 749 s to 446 s, while
+the firing times of the pixels from 50 to 500 pA moved by at most 0.36%
+(plain ngspice copies of the tt runs, first circuit). A maximum step of
+5 us in place of 1 us saved only another 5% and moved the bright pixels by
+up to 1.3%, so the step stays at 1 us. The request edges of pixels above
+about 1.5 nA are resolved only to the maximum step (up to 2% of their
+T_int).
