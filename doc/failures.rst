@@ -149,6 +149,34 @@ kept outside the project.
     not help. Open. Run: signoff sim uniform at tt with 3 samples, and
     operating-point copies of sample 1.
 
+1.19 Wiring of the drawn pixel on the comparator's nodes (open)
+    The first drawing routed every net on metal2 tracks out to spines in
+    the cell's margin, and its extraction put 23.5 fF on out1, 21 fF on
+    out2 and 26 fF on detect_n, against 2 to 4 fF of estimates in the
+    schematic. The column frame at tt then showed a request delay of some
+    50 to 80 us and a T_int error of 16% (CI pre-run on commit aa8474b).
+    The comparator's devices now sit at the row ends next to the innermost
+    spines, with a free slot between the spines of out1 and out2, which
+    brings out1 to 10.2 fF, out2 to 15.2 fF and detect_n to 17.9 fF. The
+    delay bench on the extraction still gave 60.3 us at tt and 87.1 us at
+    slow, against 27.08 and 34.13 us on the schematic. A drawing with the
+    comparator as one compact group, its own short local wiring and no
+    track through the cell's width is the next step. Open. Runs: signoff
+    extraction of the pixel; signoff sim delay at tt and slow.
+
+1.20 No firing under uniform light (open)
+    In the uniform bench (16 pixels at 500 pA) no pixel fired within the
+    0.7 ms frame, with or without mismatch, while every pixel fires in the
+    column bench, where the pixels cross one after another. In a plain
+    ngspice copy of one sample, V_n of pixel 0 reached the threshold about
+    430 us after reset release while out2 stayed at 5 mV, and vcl moved by
+    12 mV as the 16 clamps released together. The cause has not been
+    isolated: the shared lines vcl and vsp of load_bias carry the clamp and
+    second-stage currents of every pixel, and a line that sags when all of
+    them balance at once would hold every pixel off. Open. Runs: the CI run
+    of .ci/run, uniform bench; signoff sim uniform at tt with no mismatch;
+    a plain ngspice copy of tt sample 1.
+
 2. Request line and level shifter
 =================================
 
