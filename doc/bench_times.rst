@@ -99,3 +99,18 @@ the firing times of the pixels from 50 to 500 pA moved by at most 0.36%
 up to 1.3%, so the step stays at 1 us. The request edges of pixels above
 about 1.5 nA are resolved only to the maximum step (up to 2% of their
 T_int).
+
+4. The CI run
+=============
+
+The run of ``.ci/run`` on commit b91a3ae, in a clean clone with an empty
+HOME on 8 cores, took 2,900 s of wall time (48 minutes) and 16,724 s of
+user time (279 minutes) over all its processes, with up to eight
+simulations at once and, for its first 25 minutes, three more runs of
+other work on the same machine. The spec check of signoff/dome_spike.toml
+took 2,815 s of wall time. Under that load the column runs took about
+10 minutes each, and the uniform samples 10 to 20 minutes; one uniform
+sample at fast reached its 20-minute limit and gave no value. The CI time
+is over its 30-minute aim, the sum of one-thread times is over its
+200 minutes, and one run passed 15 minutes under load: the uniform bench
+must get cheaper, by fewer time points in the readout, before these hold.

@@ -1,45 +1,48 @@
 # dome-spike
 
-dome-spike is a hard column macro of 16 Time-to-First-Spike pixels on SKY130 for a self-powered vision sensor. Each pixel integrates its photocurrent on about 1 pF, fires when its integrating node falls to a shared threshold, is read out in firing order, and then locks its photodiode into harvesting onto the shared node V_EH. The photocurrent is encoded as I_ph = C_int (VDD - V_th) / T_int. The pixels run from a photovoltaic supply of 0.40 to 0.55 V, and everything that only switches runs from a 1.62 to 1.98 V peripheral supply.
+dome-spike is a hard column macro of 16 Time-to-First-Spike pixels on SKY130. Each pixel integrates its photocurrent on about 1 pF, fires when its integrating node falls to a shared threshold, is read out in firing order, and then locks its photodiode into harvesting onto the shared node V_EH. The photocurrent is encoded as I_ph = C_int (VDD - V_th) / T_int. The pixels run from a photovoltaic supply of 0.40 to 0.55 V, and everything that only switches runs from a 1.62 to 1.98 V peripheral supply.
 
-The analog blocks are xschem schematics on the SKY130 kit, the column above them is hand-written SPICE, and the readout controller is synthesisable SystemVerilog that runs inside the column benches through ngspice's d_cosim.
+The analog blocks are xschem schematics on the SKY130 kit, the pixel is also drawn in Magic and simulated from its extraction, the column above the blocks is hand-written SPICE, and the readout controller is synthesisable SystemVerilog that runs inside the column benches through ngspice's d_cosim.
 
 ## 1. Block diagram
 
 ```
- iref, tail_code[2:0] --> tail_mirror --vbn-----------------------+
- vth_code[3:0] --> vth_ladder --tap--> vth_buffer --vth------+    |
-                                                             v    v
- photodiode (bench) pd_k[i], pd_a[i] <--------------------> pixel[i], i = 0..15
-                                               veh <------- (locked pixels harvest)
+ iref, tail_code[2:0] --> tail_mirror --vbn---------------------------+
+ vth_code[3:0] --> vth_ladder --tap--> vth_buffer --vth---------+     |
+                                       load_bias --vbp, vsp, vcl-+--+  |
+                                                                 v  v  v
+ photodiode (bench) pd_k[i], pd_a[i] <------------------------> pixel[i], i = 0..15
+                                                   veh <------- (locked pixels harvest)
  pixel[i] req_row_n[i] --> pullup (precharge, keeper) --> level_shifter --> req_row[i] -+
  pixel[*] req_col_n    --> pullup (precharge, keeper) --> level_shifter --> req_col ----+
                                                                                         v
  clk, rst_n, start, fuse_code ----------------------------------------------> column_ctrl
  reset, ack_row[15:0], lock_row[15:0], lock_col, vth_code <------------------ column_ctrl
  precharge_row[15:0], precharge_col <---------------------------------------- column_ctrl
- event_valid, event_addr[3:0], event_time[15:0], ready, frame_done <--------- column_ctrl
+ event_valid, event_flag, event_addr[3:0], event_time[15:0], ready, frame_done <-- column_ctrl
 ```
+
+The comparator in each pixel is an nfet_01v8_lvt pair (16 um2 a side) on a 0.2 nA tail, with a pfet_01v8_lvt current-source load (50 um2) on the shared gate line vbp. load_bias holds vbp from the 1.8 V domain with a replica first stage, so the load can be turned off harder than zero gate drive at fast and still carry half the tail at slow. A clamp holds out1 near the trip of the second stage before the crossing, and both the clamp line vcl and the second stage's supply vsp come from the same replica, so they track over the corners.
 
 ## 2. Results
 
-The table below is spec/table.md of the CI run of `.ci/run` on commit 0762b3e, in a clean clone. Every figure in it comes from the schematic, and the run ended SIGNOFF OPEN: every row that it did not meet stands in signoff/pending.
+The table below is spec/table.md of a run of `.ci/run` on commit b91a3ae, in a clean clone with an empty HOME, which took 48 minutes on 8 cores. In the column benches the pixel is the C-only extraction of layout/pixel.tcl, and every other block is its schematic; signoff words each status of this configuration (of kind models) "on the schematic". The run ended SIGNOFF FAIL on two items that have been mended since: the comparator_noise row at fast had no entry in signoff/pending, and the planted harvest fault patched only the schematic, while the benches simulate the drawn pixel. The fault now patches the schematic and the layout together. Every other row that the run missed stands in signoff/pending with its reason.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Column function at typical, 50 pA to 5 nA (transistors) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Column function at every corner, 50 pA to 5 nA (transistors) | at most 0 | 16 |  | fast | 0 | 16 | missed on the schematic |
-| Worst T_int error against C_int(VDD - V_th)/I_ph, 50 to 500 pA (transistors) | at most 10 |  | % |  |  |  | not measured |
+| Column function at every corner, 50 pA to 5 nA (transistors) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Worst T_int error against C_int(VDD - V_th)/I_ph, 50 to 500 pA (transistors) | at most 10 | 23.063 | % | slow | 10.526 | 23.063 | missed on the schematic |
 | Untrimmed FPN at a uniform 500 pA, sigma over 16 pixels / mean T_int (transistors, mismatch) | at most 4 |  | % |  |  |  | not measured |
 | Stretch: untrimmed FPN of 2% (transistors, mismatch) | at most 2 |  | % |  |  |  | not measured (stretch) |
-| Coarsest V_th tap step over the 16 trim codes, as a share of VDD - V_th (transistors, mismatch) | at most 4 | 3.124 | % | slow sample 1 | 2.7394 | 3.124 | met on the schematic |
-| Worst phase margin of every feedback loop, at its real load (transistors) | at least 60 | 77.022 | deg | tt | 77.022 | 79.012 | met on the schematic |
-| Comparator output noise 1 Hz to 10 MHz over DC gain, an estimate from .noise (schematic) | at most 2 | 25.345 | mV | fast | 0.13636 | 25.345 | missed on the schematic |
-| Threshold crossing to the 1.8 V row request edge at 1 nA (transistors) | at most 20 |  | us |  |  |  | not measured |
-| Share of a locked pixel's 1 nA photocurrent delivered into V_EH at 0.15 V (transistors) | at least 90 | 97.685 | % | fast | 97.685 | 99.923 | met on the schematic |
+| Coarsest V_th tap step over the 16 trim codes, as a share of VDD - V_th (transistors, mismatch) | at most 4 | 3.1231 | % | slow sample 1 | 2.7395 | 3.1231 | met on the schematic |
+| Worst phase margin of every feedback loop, at its real load (transistors) | at least 60 | 62.304 | deg | fast | 62.304 | 78.8 | met on the schematic |
+| Comparator output noise 1 Hz to 10 MHz over DC gain, an estimate from .noise (schematic) | at most 2 |  | mV |  |  |  | not measured |
+| Threshold crossing to the 1.8 V row request edge at 1 nA (transistors) | at most 20 | 80.752 | us | slow | 48.275 | 80.752 | missed on the schematic |
+| Share of a locked pixel's 1 nA photocurrent delivered into V_EH at 0.15 V (transistors) | at least 90 | 97.761 | % | fast | 97.761 | 99.998 | met on the schematic |
 | Reference pixel T_int at 500 pA after trim, against the target count (transistors and controller) | at most 4 |  | % |  |  |  | not measured |
 | Reference pixel T_int error before trim, reported (transistors and controller) | no limit |  | % |  |  |  | not measured (stretch) |
-| Pixel-supply power, all 16 pixels sensing, 0.45 V (transistors) | at most 4 | 2.542 | nW | tt | 2.542 | 2.542 | met on the schematic |
+| Pixel-supply power, all 16 pixels sensing, 0.45 V (transistors) | at most 4 | 2.8653 | nW | tt | 2.8653 | 2.8653 | met on the schematic |
 | Real-number model against the transistors, T_int at 500 pA | at most 3 |  | % |  |  |  | not measured |
 | Stretch: pixels fire in photocurrent order from 5 pA to 5 nA (model) | at most 0 |  |  |  |  |  | not measured (stretch) |
 | Failures of the self-checking logic bench around the column model | at most 0 |  |  |  |  |  | not measured |
@@ -48,53 +51,90 @@ The table below is spec/table.md of the CI run of `.ci/run` on commit 0762b3e, i
 | Worst setup or hold slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst setup or hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Pixels firing at 5.79 ms (50 pA, 0.55 V, code 15) and at 40 ms (5 pA) are reported before the frame time-out | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Ladder and V_th line settled after a supply ramp from zero, within the controller's power-up hold of 32768 cycles at 1 MHz | at most 32768 | 22206 | us | slow | 670.45 | 22206 | met on the schematic |
+| Ladder and V_th line settled after a supply ramp from zero, within the controller's power-up hold of 1048576 cycles at 1 MHz | at most 1048576 | 2.6172e+05 | us | slow | 688 | 2.6172e+05 | met on the schematic |
+| V_th line error 40 us after reset release, where a 5 nA pixel crosses, as a share of VDD - V_tap, all 16 pixels resetting (transistors) | at most 0.5 | 5.1714 | % | slow | 1.5102 | 5.1714 | missed on the schematic |
+| Outputs known and harvesting during and after rst_n, whatever fuse_code holds | at most 0 | 0 |  | tt | 0 | 0 | met |
+| A row line that stays pulled low after its lock is served once and flagged | at most 0 | 0 |  | tt | 0 | 0 | met |
+| A row whose column request never comes is locked and flagged | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Rows firing in the same cycle and while another is served are granted oldest first, lowest row on a tie | at most 0 | 0 |  | tt | 0 | 0 | met |
+| fuse_code is latched when a frame starts | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Rows pending at the frame time-out are served, and pixels that never fired are locked | at most 0 | 0 |  | tt | 0 | 0 | met |
+| One long start pulse gives one frame | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Every event_time lies 0 to 1 cycle after its row's firing cycle | at most 0 | 0 |  | tt | 0 | 0 | met |
 
-A row that gave no value at one corner shows as not measured above. The following table gives the figures of those rows at each corner, from the same run.
+The drawn pixel's own configuration, signoff/pixel.toml, ended SIGNOFF PASS in the same run: no DRC error in either deck, LVS matched, 3066 um2, a leakage off V_n of 0.66 to 2.44 pA over the three corners on the extraction, and its planted layout fault caught by LVS.
 
-| Row | tt | slow | fast |
-|---|---|---|---|
-| tint_accuracy (at most 10%) | 5.56% | 7.35% | no pixel fires |
-| fpn (at most 4%, 10 samples) | 3.94 to 25.7% | 4.84 to 160.7% | no pixel fires |
-| request_delay (at most 20 us) | 16.08 us | no request within the bench | no pixel fires |
+The following table sets the rows that the drawn pixel moves beside the schematic's. The schematic figures come from `signoff sim signoff/dome_spike.toml BENCH --corner C` on commit 3f848b5, before the layout key was set; the extracted figures come from the CI run above.
 
-After that run the delay and harvest benches were given the ladder's gmin setting, without which the ladder tap sits at 58 mV at slow. `signoff sim signoff/dome_spike.toml delay harvest --corner C` then gave a delay of 16.32 us at tt and 31.94 us at slow, with no firing at fast, and a harvest share of 99.95, 99.998 and 97.76% at tt, slow and fast, from the schematic.
+| Row | Schematic, tt / slow / fast | Extracted, tt / slow / fast |
+|---|---|---|
+| request_delay (at most 20 us) | 27.08 / 34.13 / 21.24 | 56.94 / 80.75 / 48.28 |
+| comparator_noise (at most 2 mV) | 0.329 / 0.403 / 0.414 | 0.333 / 0.210 / no balance point |
+| harvest (at least 90%) | 99.95 / 99.998 / 97.76 | 99.95 / 99.998 / 97.76 |
+| stability (at least 60 deg) | 64.3 / 78.8 / 62.3 | 64.3 / 78.8 / 62.3 |
+| power at tt (at most 4 nW) | 2.86 | 2.87 |
+| vth_line (at most 0.5%) | 0.52 at tt | 1.51 / 5.17 / 2.33 |
+| function (faults) | not run | 0 / 0 / 0 |
+| tint_accuracy (at most 10%) | not run | 15.13 / 23.06 / 10.53 |
 
-The first-cut pixel works at tt and slow but not at fast, where the comparator's lvt pfet load leaks more than the tail carries. Its comparator offset is too large for the FPN row, and under mismatch a pixel can fire at reset release. doc/failures.rst keeps these with their causes, and runs/ records the attempts at a second comparator. The frame below is one column run at tt from the same CI run.
+The comparator's offset is 4.37 mV (one sigma over 10 samples at tt, schematic, `signoff sim ... comparator_noise --corner tt --samples 10`). Schematic column runs of this comparator were started with `--schematic` and ran past their 30-minute limit on a loaded machine, so the column rows have no schematic figure here.
+
+The comparator now fires at every corner, where the first circuit's was dead at fast, and it meets noise, harvest and stability at tt, slow and fast. It misses the request delay, which sets the T_int error, and the drawn pixel's wiring on out1, out2 and detect_n (10 to 18 fF) doubles the delay. Under a uniform 500 pA, where all 16 comparators balance at once, no pixel fires in 29 of the 30 samples, so the FPN row has no figure. doc/failures.rst keeps these with what is known of their causes, runs/ records the attempts, and doc/crossings.rst the crossed corners. The frame below is the column run at tt from the CI run: the bright pixels fire well after their node crosses V_tap.
 
 ![One frame at tt](doc/column_frame_tt.png)
 
+The drawn pixel is shown below (doc/pixel_layout.png, written by doc/plot_layout.py through `make layout-plot`): the 22 x 22 um MIM of C_int sits over the devices, the input pair is drawn as four units between two dummies, and the vdd_pix, vsp and vdd_periph pfets sit in separate n-wells.
+
+![The drawn pixel](doc/pixel_layout.png)
+
 ## 3. Operation
 
-After rst_n the controller holds every pixel locked, so the whole column harvests, and it accepts start only after a power-up hold of 32,768 cycles, sized from the ladder's settling after a supply ramp at the slow corner. On start it drops the lock lines, raises reset one cycle later for 8 cycles and precharges every request line. Each pixel that fires pulls its row line low. The controller synchronises the row requests, stores each row's frame time at its synchronised edge, grants the oldest pending row, waits for the column request, reports the event and locks the pixel. It then precharges that row's line and the column line and waits for both to read released (a four-phase handshake with bounded waits). A frame ends when every row is served, or at the top of the 16-bit frame timer (65.5 ms at 1 MHz).
+rst_n is asserted asynchronously and released through a two-flop synchroniser. After it the controller holds every pixel locked, so the whole column harvests, sets vth_code to the default code 8, and accepts start only after a power-up hold of 2^19 cycles (524 ms at 1 MHz), sized from the ladder's settling after a supply ramp at the slow corner (262 ms with the n-well of every element). start is synchronised and acts on its rising edge, and an edge that arrives during the hold starts a frame when the hold ends. On start the controller latches fuse_code onto vth_code, drops the lock lines, raises reset one cycle later for 8 cycles and precharges every request line.
+
+Each pixel that fires pulls its row line low. The controller synchronises the row requests and stores each row's frame time at the clock edge that first samples it, so event_time lies 0 to 1 cycle after the request edge. It grants the oldest pending row (the lowest row on a tie), waits for the column request, locks the pixel, and precharges that row's line and the column line. Release is judged only on samples taken after the precharge ends, and both lines must read released on 4 samples in a row (a four-phase handshake with bounded waits). The event is then reported. A row whose column request or release does not come within 32 cycles is locked anyway and reported with event_flag. A frame ends when every row is served, or at the top of the 16-bit frame timer (65.5 ms at 1 MHz), where the rows still pending are served and every pixel that has not fired is locked.
 
 The controller has the following ports. Every signal is in the 1.8 V domain.
 
 | Port | Direction | Function |
 |---|---|---|
-| clk, rst_n | input | 1 MHz readout clock, asynchronous reset |
-| start | input | starts a frame when ready is high |
-| fuse_code[3:0] | input | threshold code, driven onto vth_code |
+| clk, rst_n | input | 1 MHz readout clock, asynchronous reset with synchronous release |
+| start | input | starts a frame on its rising edge when the hold has ended |
+| fuse_code[3:0] | input | threshold code, latched onto vth_code at the start of a frame |
 | req_row[15:0], req_col | input | level-shifted row and column requests, active high |
 | reset | output | clears the pixel latches and precharges V_n |
 | ack_row[15:0] | output | row grant |
 | lock_row[15:0], lock_col | output | both high lock a pixel into harvesting |
 | precharge_row[15:0], precharge_col | output | request line precharge, per line |
-| vth_code[3:0] | output | threshold ladder code |
+| vth_code[3:0] | output | threshold ladder code, 8 after reset |
 | ready | output | idle and past the power-up hold |
 | event_valid, event_addr[3:0], event_time[15:0] | output | one event per served row: row and frame time in cycles |
+| event_flag | output | with event_valid: the row was locked without a column request, or its lines never read released |
 | frame_done | output | one-cycle pulse at the end of a frame |
+
+The pixel has the following ports.
+
+| Port | Direction | Domain | Function |
+|---|---|---|---|
+| vdd_pix, vdd_periph, vss | supply | | pixel supply, switching supply, ground |
+| veh | inout | pixel | harvest node |
+| pd_k, pd_a | inout | pixel | photodiode cathode (the integrating node V_n) and anode |
+| vth, vbn | input | pixel | threshold, tail bias |
+| vbp, vsp, vcl | input | load_bias | load gate line, second-stage supply, clamp line |
+| reset | input | 1.8 V | precharges V_n and clears the latch (reset dominates) |
+| ack_row | input | 1.8 V | row grant, enables the column request |
+| lock_row, lock_col | input | 1.8 V | both high set the latch (locked, harvesting) |
+| req_row_n, req_col_n | open drain | pixel | row and column requests, active low |
 
 ## 4. Use
 
-Two commands do all set-up. The first runs the main job, one frame of the whole column at the typical corner, and writes doc/column_frame_tt.png. The second runs the project's own tests.
+Two commands do all set-up. The first runs the main job, one frame of the whole column at the typical corner with the extracted pixel, and writes doc/column_frame_tt.png. The second runs the project's own tests.
 
 ```
 make main
 make test
 ```
 
-The sign-off tool `signoff` must be installed, with ngspice, xschem, Verilator, Icarus Verilog and the sky130A kit under PDK_ROOT. The project needs signoff, and it installs the Python packages it uses itself. `make signoff` runs it on every configuration in signoff/, as CI does. Only a run that ends in SIGNOFF PASS is signed off. Every row that is not met yet, and every part that is not built yet, stands in signoff/pending with its reason, and CI prints that list.
+The sign-off tool `signoff` must be installed, with ngspice, xschem, Magic, netgen, Verilator, Icarus Verilog and the sky130A kit under PDK_ROOT. The project needs signoff, and it installs the Python packages it uses itself. `make signoff` runs it on every configuration in signoff/, as CI does. Only a run that ends in SIGNOFF PASS is signed off. Every row that is not met yet, and every part that is not built yet, stands in signoff/pending with its reason, and CI prints that list. `make layout` draws the pixel, `make layout-plot` redraws doc/pixel_layout.png from it, and `make -k -j2 crossings` runs the crossed corners of doc/crossings.rst, outside CI.
 
 ## 5. Files
 
@@ -102,10 +142,13 @@ The repository is laid out as follows.
 
 | Folder | Content |
 |---|---|
-| cells/ | xschem schematics of the leaf blocks: pixel, vth_ladder, vth_buffer, tail_mirror, pullup, level_shifter |
+| cells/ | xschem schematics of the leaf blocks: pixel, load_bias, vth_ladder, vth_buffer, tail_mirror, pullup, level_shifter |
 | spice/ | column.spice (16 pixels and the shared parts), photodiode.spice (bench model) |
 | rtl/ | column_ctrl.sv, the readout and frame controller |
+| layout/ | pixel.tcl, the Magic script that draws the pixel |
 | benches/ | ngspice decks, the shared column rig and the column figures script |
-| signoff/ | sign-off configuration, the copy of the locked limits, pending items |
-| tests/ | own tests, cases/, fixtures/, faults/ |
-| doc/ | design review, design failure notes, bench times, plots |
+| crossings/ | the crossed-corner configuration, run outside CI |
+| signoff/ | sign-off configurations, the copy of the locked limits, pending items |
+| tests/ | own tests, cases/ (inputs written here), faults/ (planted bugs) |
+| runs/ | records of the attempts at rows still missed |
+| doc/ | design review, design failure notes, crossed corners, bench times, plots |
