@@ -26,7 +26,7 @@ The comparator in each pixel is an nfet_01v8_lvt pair (16 um2 a side) on a 0.2 n
 
 ## 2. Results
 
-The table below is spec/table.md of a run of `.ci/run` on commit b91a3ae, in a clean clone with an empty HOME, which took 48 minutes on 8 cores. In the column benches the pixel is the C-only extraction of layout/pixel.tcl, and every other block is its schematic; signoff words each status of this configuration (of kind models) "on the schematic". The run ended SIGNOFF FAIL on two items that have been mended since: the comparator_noise row at fast had no entry in signoff/pending, and the planted harvest fault patched only the schematic, while the benches simulate the drawn pixel. The fault now patches the schematic and the layout together. Every other row that the run missed stands in signoff/pending with its reason.
+The table below is spec/table.md of a run of `.ci/run` on commit b91a3ae, in a clean clone with an empty HOME, which took 48 minutes on 8 cores. In the column benches the pixel is the C-only extraction of layout/pixel.tcl, and every other block is its schematic; signoff words each status of this configuration (of kind models) "on the schematic". The run ended SIGNOFF FAIL on two items that have been mended since: the comparator_noise row at fast had no entry in signoff/pending, and the planted harvest fault patched only the schematic, while the benches simulate the drawn pixel. The fault now patches the schematic and the layout together, and `signoff run signoff/dome_spike.toml --only faults` on commit ea74260 gave an efficiency of -1.9e5% at slow with it, so the harvest row catches it. Every other row that the run missed stands in signoff/pending with its reason.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
