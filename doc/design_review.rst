@@ -154,20 +154,23 @@ measured again from its raw waveforms. The table below lists the findings.
      - serious
      - First-stage travel cut by a clamp on out1, a biased second stage
        whose trip comes from load_bias, a stronger detect pull-down.
-     - request_delay at slow (open, runs/pixel_comparator.md)
+     - request_delay, open: 34.13 us at slow on the schematic, 80.75 us on
+       the extracted pixel (runs/pixel_comparator.md)
    * - 14
      - Offset. sigma(V_os) of 10.8 mV, 94% of it from the 2 um2 mirror.
      - serious
      - 50 um2 load on a quiet gate line, 20 um2 tail, 16 um2 per pair
        device.
-     - fpn at every corner, 10 samples (open)
+     - comparator_noise with 10 samples at tt: 4.37 mV (schematic); fpn
+       open for another cause (doc/failures.rst 1.20)
    * - 15
      - Reset crowbar of 0.78 uA per pixel at fast through the mirror-gate
        clamp, unseen by any bench.
      - serious
      - No DC path from vdd_pix during reset: the load is cut by a series
        switch and out1 is lifted to the supply.
-     - power bench (reset_current_na, reset_charge_pc)
+     - power bench: 0.82 nA per pixel in reset at tt, 0.96 nA at fast
+       (CI run of commit b91a3ae)
    * - 16
      - Threshold line kicked at reset. At tt the pixels above 1.5 nA fire
        2.3 to 3.5 us before their node crosses the tap, and at fast one
@@ -175,7 +178,8 @@ measured again from its raw waveforms. The table below lists the findings.
      - serious
      - Line error at a 5 nA crossing measured with all 16 pixels resetting
        and locking, held to 0.5% of the swing.
-     - power bench (vth_error_pct) and row vth_line (open)
+     - row vth_line, open: 1.51, 5.17 and 2.33% at tt, slow and fast on
+       the extracted pixel (CI run of commit b91a3ae)
    * - 17
      - Release read during precharge. The synchroniser is two flops deep
        and precharge lasts two cycles, so a row still pulled low is
@@ -219,7 +223,8 @@ measured again from its raw waveforms. The table below lists the findings.
      - serious
      - xtrtol back to 7, gmin 1e-15 and abstol 1e-13 in the column rig,
        which halves the time points.
-     - doc/bench_times.rst (over budget, open)
+     - doc/bench_times.rst: about 250 min of one thread and 48 min of CI,
+       over budget, open
 
 5. Review of the revised plan
 =============================
@@ -250,7 +255,7 @@ lists the findings.
      - serious
      - Dominant pole on the OTA output (2.45 pF), vbp driven by a source
        follower and never decoupled.
-     - stability (worst of vth_buffer and load_bias)
+     - stability: 62.3 degrees worst, at fast (CI run of commit b91a3ae)
    * - 24
      - The delay formula assumed a mirror. With a fixed half-tail load
        only half the differential current reaches out1.
@@ -263,7 +268,7 @@ lists the findings.
      - serious
      - Each element carries its n-well diode; the hold is 2^19 cycles from
        the measured ramp at slow; only the ladder bench ramps the string.
-     - row settle_hold
+     - row settle_hold: 262 ms at slow against a hold of 2^20 cycles
    * - 26
      - A trim target of 100 counts cannot be reached at 1 MHz.
      - serious

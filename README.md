@@ -79,7 +79,7 @@ The following table sets the rows that the drawn pixel moves beside the schemati
 
 The comparator's offset is 4.37 mV (one sigma over 10 samples at tt, schematic, `signoff sim ... comparator_noise --corner tt --samples 10`). Schematic column runs of this comparator were started with `--schematic` and ran past their 30-minute limit on a loaded machine, so the column rows have no schematic figure here.
 
-The comparator now fires at every corner, where the first circuit's was dead at fast, and it meets noise, harvest and stability at tt, slow and fast. It misses the request delay, which sets the T_int error, and the drawn pixel's wiring on out1, out2 and detect_n (10 to 18 fF) doubles the delay. Under a uniform 500 pA, where all 16 comparators balance at once, no pixel fires in 29 of the 30 samples, so the FPN row has no figure. doc/failures.rst keeps these with what is known of their causes, runs/ records the attempts, and doc/crossings.rst the crossed corners. The frame below is the column run at tt from the CI run: the bright pixels fire well after their node crosses V_tap.
+The comparator now fires at every corner, where the first circuit's was dead at fast. On the schematic it meets noise, harvest and stability at tt, slow and fast; on the extraction the noise bench finds no balance point at fast. It misses the request delay, which sets the T_int error, and the drawn pixel's wiring on out1, out2 and detect_n (10 to 18 fF) doubles the delay. Under a uniform 500 pA, where all 16 comparators balance at once, no pixel fires in 29 of the 30 samples, so the FPN row has no figure. doc/failures.rst keeps these with what is known of their causes, runs/ records the attempts, and doc/crossings.rst the crossed corners. The frame below is the column run at tt from the CI run: the bright pixels fire well after their node crosses V_tap.
 
 ![One frame at tt](doc/column_frame_tt.png)
 
