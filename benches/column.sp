@@ -14,7 +14,7 @@
 .param t_start=1m t_hold=1.06m t_stop=7.1m frame_length=6m
 .csparam t_stop={t_stop} frame_length={frame_length} half_periph={vdd_periph/2}
 .csparam t_step=0.2u t_max=1u
-.csparam write_frame=1
+.csparam write_frame=1 readout=1
 
 *---------------------------------------------------------------- DUT
 .include $ROOT/benches/column_rig.spice

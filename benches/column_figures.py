@@ -37,6 +37,11 @@ TINT_RANGE = (50e-12 * 0.999, 500e-12 * 1.001)
 CLOCK_PERIOD = 1e-6
 EDGE_SLACK = 150e-9
 
+# A bench with readout = 0 stops at the last firing, so only the firing is
+# judged there. Readout, order, event times and harvest belong to the column
+# bench, which runs with readout = 1.
+READOUT_MODES = (0, 1)
+
 
 class BenchError(Exception):
     pass
@@ -144,9 +149,13 @@ def order_faults(iph, reported):
 
 def figures(values, params, events, flags=(), failed=(), tap=None, lost_steps=0):
     missing = [name for name in ("c_int", "t_frame") if name not in values]
-    missing += [name for name in [f"iph{row}" for row in range(ROWS)] + ["v_eh", "t_max"] if name not in params]
+    missing += [name for name in [f"iph{row}" for row in range(ROWS)] + ["v_eh", "t_max", "readout"]
+                if name not in params]
     if missing:
         raise BenchError(f"the run printed no {', '.join(missing)}")
+    if params["readout"] not in READOUT_MODES:
+        raise BenchError(f"readout = {params['readout']:g} is neither 0 nor 1")
+    readout = params["readout"] == 1
     if tap is None:
         raise BenchError(f"no {TAP_FILE}")
     iph = [params[f"iph{row}"] for row in range(ROWS)]
@@ -175,6 +184,9 @@ def figures(values, params, events, flags=(), failed=(), tap=None, lost_steps=0)
                 raise BenchError(f"row {row}: V_th at or above the pixel supply")
             expected[row] = c_int * swing / iph[row]
 
+        if not readout:
+            continue
+
         if rows_reported.count(row) != 1 or row in flags:
             faulty.add(row)
         for reported, cycles in events:
@@ -188,7 +200,8 @@ def figures(values, params, events, flags=(), failed=(), tap=None, lost_steps=0)
             faulty.add(row)
         elif abs(anode - params["v_eh"]) > ANODE_WINDOW or current < DELIVER_SHARE * iph[row]:
             faulty.add(row)
-    faulty |= order_faults(iph, rows_reported)
+    if readout:
+        faulty |= order_faults(iph, rows_reported)
 
     result = {"faults": len(faulty), "lost_steps": lost_steps}
     in_range = [row for row in range(ROWS) if TINT_RANGE[0] <= iph[row] <= TINT_RANGE[1]]
@@ -198,7 +211,7 @@ def figures(values, params, events, flags=(), failed=(), tap=None, lost_steps=0)
     if len(set(iph)) == 1 and len(t_int) == ROWS:
         times = list(t_int.values())
         result["fpn_pct"] = 100 * statistics.pstdev(times) / statistics.fmean(times)
-    if all(f"i_anode{row}" in values for row in range(ROWS)):
+    if readout and all(f"i_anode{row}" in values for row in range(ROWS)):
         result["harvest_min_pct"] = 100 * min(values[f"i_anode{row}"] / iph[row] for row in range(ROWS))
     for row in sorted(t_int):
         result[f"t_int{row}_us"] = 1e6 * t_int[row]

@@ -1,7 +1,10 @@
 * ----------------------------------------------------------------
 * frame_control.spice    one frame of the column rig, measured
 * ----------------------------------------------------------------
-* Needs t_stop, t_step, t_max, frame_length, half_periph and write_frame, passed with .csparam.
+* Needs t_stop, t_step, t_max, frame_length, half_periph, write_frame and
+* readout, passed with .csparam. With readout = 0 the deck provides the
+* node fired_all, which rises once every row has requested, and the run
+* stops there.
 
 *---------------------------------------------------------------- Control
 .control
@@ -16,14 +19,22 @@ save v(reset) v(xcol.tap) v(vdd_pix)
 + i(vpd8) i(vpd9) i(vpd10) i(vpd11) i(vpd12) i(vpd13) i(vpd14) i(vpd15) i(vcint)
 
 * one frame from the fall of reset
+if readout = 0
+  save v(fired_all)
+  stop when v(fired_all) > 0.9
+end
 tran $&t_step $&t_stop 0 $&t_max
 meas tran t_frame when v(reset)=$&half_periph fall=1
 let t_end  = t_frame + frame_length
 let t_look = t_end - 50u
 foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   meas tran t_fire$row when v(req_row$row)=$&half_periph rise=1 from=$&t_frame
-  meas tran v_anode$row avg v(pd_a$row) from=$&t_look to=$&t_end
-  meas tran i_anode$row avg i(vpd$row) from=$&t_look to=$&t_end
+end
+if readout > 0
+  foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    meas tran v_anode$row avg v(pd_a$row) from=$&t_look to=$&t_end
+    meas tran i_anode$row avg i(vpd$row) from=$&t_look to=$&t_end
+  end
 end
 
 * A second firing is rare, so these measures normally fail. No other line

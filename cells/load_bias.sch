@@ -289,74 +289,74 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 450 0 0 {name=l125 lab=vdd_periph}
 C {devices/lab_pin.sym} 1780 480 0 0 {name=l126 lab=bias_p}
-C {devices/lab_pin.sym} 1820 510 0 0 {name=l127 lab=vsp}
+C {devices/lab_pin.sym} 1820 510 0 0 {name=l127 lab=sp_gate}
 C {devices/lab_pin.sym} 1820 480 0 0 {name=l128 lab=vdd_periph}
-T {sinks of 8 second stages} 1860 430 0 0 0.2 0.2 {}
+T {sources for 8 second stages and the level diode} 1860 430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 640 0 0 {name=M23 L=0.42 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 610 0 0 {name=l129 lab=vsp}
+C {devices/lab_pin.sym} 1820 610 0 0 {name=l129 lab=sp_ref}
 C {devices/lab_pin.sym} 1780 640 0 0 {name=l130 lab=out1}
 C {devices/lab_pin.sym} 1820 670 0 0 {name=l131 lab=vss}
-C {devices/lab_pin.sym} 1820 640 0 0 {name=l132 lab=vsp}
-T {8 second stages at the replica out1, set vsp} 1860 590 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1820 640 0 0 {name=l132 lab=sp_ref}
+T {8 second stages at the replica out1, set the reference for vsp} 1860 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 800 0 0 {name=M25 L=0.42 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 770 0 0 {name=l133 lab=vsp}
+C {devices/lab_pin.sym} 1820 770 0 0 {name=l133 lab=sp_ref}
 C {devices/lab_pin.sym} 1780 800 0 0 {name=l134 lab=out1}
 C {devices/lab_pin.sym} 1820 830 0 0 {name=l135 lab=vss}
-C {devices/lab_pin.sym} 1820 800 0 0 {name=l136 lab=vsp}
+C {devices/lab_pin.sym} 1820 800 0 0 {name=l136 lab=sp_ref}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 960 0 0 {name=M26 L=0.42 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 930 0 0 {name=l137 lab=vsp}
+C {devices/lab_pin.sym} 1820 930 0 0 {name=l137 lab=sp_ref}
 C {devices/lab_pin.sym} 1780 960 0 0 {name=l138 lab=out1}
 C {devices/lab_pin.sym} 1820 990 0 0 {name=l139 lab=vss}
-C {devices/lab_pin.sym} 1820 960 0 0 {name=l140 lab=vsp}
+C {devices/lab_pin.sym} 1820 960 0 0 {name=l140 lab=sp_ref}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 1120 0 0 {name=M27 L=0.42 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 1090 0 0 {name=l141 lab=vsp}
+C {devices/lab_pin.sym} 1820 1090 0 0 {name=l141 lab=sp_ref}
 C {devices/lab_pin.sym} 1780 1120 0 0 {name=l142 lab=out1}
 C {devices/lab_pin.sym} 1820 1150 0 0 {name=l143 lab=vss}
-C {devices/lab_pin.sym} 1820 1120 0 0 {name=l144 lab=vsp}
+C {devices/lab_pin.sym} 1820 1120 0 0 {name=l144 lab=sp_ref}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 1280 0 0 {name=M28 L=0.42 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 1250 0 0 {name=l145 lab=vsp}
+C {devices/lab_pin.sym} 1820 1250 0 0 {name=l145 lab=sp_ref}
 C {devices/lab_pin.sym} 1780 1280 0 0 {name=l146 lab=out1}
 C {devices/lab_pin.sym} 1820 1310 0 0 {name=l147 lab=vss}
-C {devices/lab_pin.sym} 1820 1280 0 0 {name=l148 lab=vsp}
+C {devices/lab_pin.sym} 1820 1280 0 0 {name=l148 lab=sp_ref}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 1440 0 0 {name=M29 L=0.42 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 1410 0 0 {name=l149 lab=vsp}
+C {devices/lab_pin.sym} 1820 1410 0 0 {name=l149 lab=sp_ref}
 C {devices/lab_pin.sym} 1780 1440 0 0 {name=l150 lab=out1}
 C {devices/lab_pin.sym} 1820 1470 0 0 {name=l151 lab=vss}
-C {devices/lab_pin.sym} 1820 1440 0 0 {name=l152 lab=vsp}
+C {devices/lab_pin.sym} 1820 1440 0 0 {name=l152 lab=sp_ref}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 1600 0 0 {name=M30 L=0.42 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 1570 0 0 {name=l153 lab=vsp}
+C {devices/lab_pin.sym} 1820 1570 0 0 {name=l153 lab=sp_ref}
 C {devices/lab_pin.sym} 1780 1600 0 0 {name=l154 lab=out1}
 C {devices/lab_pin.sym} 1820 1630 0 0 {name=l155 lab=vss}
-C {devices/lab_pin.sym} 1820 1600 0 0 {name=l156 lab=vsp}
+C {devices/lab_pin.sym} 1820 1600 0 0 {name=l156 lab=sp_ref}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 1760 0 0 {name=M31 L=0.42 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 1730 0 0 {name=l157 lab=vsp}
+C {devices/lab_pin.sym} 1820 1730 0 0 {name=l157 lab=sp_ref}
 C {devices/lab_pin.sym} 1780 1760 0 0 {name=l158 lab=out1}
 C {devices/lab_pin.sym} 1820 1790 0 0 {name=l159 lab=vss}
-C {devices/lab_pin.sym} 1820 1760 0 0 {name=l160 lab=vsp}
+C {devices/lab_pin.sym} 1820 1760 0 0 {name=l160 lab=sp_ref}
 T {clamp line} 2380 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 0 0 0 {name=M41 L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -408,3 +408,31 @@ C {devices/capa.sym} 2400 960 0 0 {name=C2 m=1 value=10f}
 C {devices/lab_pin.sym} 2400 930 0 0 {name=l183 lab=vbp}
 C {devices/lab_pin.sym} 2400 990 0 0 {name=l184 lab=vss}
 T {vbp wire in the block} 2460 910 0 0 0.2 0.2 {}
+T {vsp line driver} 2980 -120 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 0 0 0 {name=M46 L=1 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 3020 -30 0 0 {name=l185 lab=sp_gate}
+C {devices/lab_pin.sym} 2980 0 0 0 {name=l186 lab=sp_gate}
+C {devices/lab_pin.sym} 3020 30 0 0 {name=l187 lab=sp_ref}
+C {devices/lab_pin.sym} 3020 0 0 0 {name=l188 lab=vss}
+T {level diode, matches the follower} 3060 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 160 0 0 {name=M47 L=1 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 3020 130 0 0 {name=l189 lab=vdd_periph}
+C {devices/lab_pin.sym} 2980 160 0 0 {name=l190 lab=sp_gate}
+C {devices/lab_pin.sym} 3020 190 0 0 {name=l191 lab=vsp}
+C {devices/lab_pin.sym} 3020 160 0 0 {name=l192 lab=vss}
+T {follower, sources every second stage at once} 3060 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 320 0 0 {name=M48 L=2 W=1 nf=1 mult=40
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3020 290 0 0 {name=l193 lab=vsp}
+C {devices/lab_pin.sym} 2980 320 0 0 {name=l194 lab=vbn}
+C {devices/lab_pin.sym} 3020 350 0 0 {name=l195 lab=vss}
+C {devices/lab_pin.sym} 3020 320 0 0 {name=l196 lab=vss}
+T {follower bias, as the diode current} 3060 270 0 0 0.2 0.2 {}

@@ -164,18 +164,20 @@ kept outside the project.
     track through the cell's width is the next step. Open. Runs: signoff
     extraction of the pixel; signoff sim delay at tt and slow.
 
-1.20 No firing under uniform light (open)
+1.20 No firing under uniform light
     In the uniform bench (16 pixels at 500 pA) no pixel fired within the
-    0.7 ms frame, with or without mismatch, while every pixel fires in the
-    column bench, where the pixels cross one after another. In a plain
-    ngspice copy of one sample, V_n of pixel 0 reached the threshold about
-    430 us after reset release while out2 stayed at 5 mV, and vcl moved by
-    12 mV as the 16 clamps released together. The cause has not been
-    isolated: the shared lines vcl and vsp of load_bias carry the clamp and
-    second-stage currents of every pixel, and a line that sags when all of
-    them balance at once would hold every pixel off. Open. Runs: the CI run
-    of .ci/run, uniform bench; signoff sim uniform at tt with no mismatch;
-    a plain ngspice copy of tt sample 1.
+    0.7 ms frame, while every pixel fired in the column bench, where the
+    pixels cross one after another. The line vsp was the node between
+    load_bias's current source of 40 units and its eight replica second
+    stages, so all the current it could give was those 40 units. When the
+    16 comparators balanced together, their second stages asked for about
+    64 units, vsp fell from 0.83 to 0.58 V, out1 went to 0.05 V and out2
+    never passed 25 mV. vsp is now driven by an lvt source follower, biased
+    as its level diode in series with the replica, so the line keeps the
+    replica's level at no load and sags by about 35 mV when all 16 pixels
+    trip. Runs: signoff sim uniform at tt without mismatch, before (no
+    firing) and after (every pixel fired, T_int 546.7 us); plain ngspice
+    copies of that run with vsp, vcl, out1 and out2 saved.
 
 2. Request line and level shifter
 =================================

@@ -50,7 +50,7 @@ def run(errors=None, order=None, iph=IPH, tint=None, **changes):
         values[f"v_anode{row}"] = 0.15
         values[f"i_anode{row}"] = 0.95 * current
     values.update(changes)
-    params = {f"iph{row}": current for row, current in enumerate(iph)} | {"v_eh": 0.15, "t_max": 1e-6}
+    params = {f"iph{row}": current for row, current in enumerate(iph)} | {"v_eh": 0.15, "t_max": 1e-6, "readout": 1}
     rows = order if order is not None else sorted(range(16), key=lambda row: (-iph[row], row))
     events = [(row, math.ceil(t_int[row] / PERIOD)) for row in rows]
     failed = {f"t_again{row}" for row in range(16)} - set(values)
@@ -127,6 +127,52 @@ def test_fpn_known_in_uniform_frame():
     result = figures(run(spread, iph=uniform))
     assert result["fpn_pct"] == pytest.approx(2.0, rel=1e-6)
     assert result["faults"] == 0
+
+
+def cut_frame(spread):
+    """Uniform frame stopped at the last firing: no events, no anode figures."""
+    inputs = run(spread, iph=[500e-12] * 16)
+    inputs["params"]["readout"] = 0
+    inputs["events"] = []
+    for row in range(16):
+        del inputs["values"][f"v_anode{row}"], inputs["values"][f"i_anode{row}"]
+    return inputs
+
+
+def test_fpn_known_in_cut_frame():
+    result = figures(cut_frame({row: (0.03 if row % 2 else -0.03) for row in range(16)}))
+    assert result["fpn_pct"] == pytest.approx(3.0, rel=1e-6)
+    assert result["faults"] == 0
+    assert "harvest_min_pct" not in result
+
+
+def test_cut_frame_counts_a_silent_pixel():
+    inputs = cut_frame({})
+    del inputs["values"]["t_fire11"]
+    result = figures(inputs)
+    assert result["faults"] == 1
+    assert "fpn_pct" not in result
+
+
+def test_cut_frame_counts_a_second_firing():
+    inputs = cut_frame({})
+    inputs["values"]["t_again2"] = T_FRAME + 1e-4
+    inputs["failed"].discard("t_again2")
+    assert figures(inputs)["faults"] == 1
+
+
+def test_full_frame_without_events_is_faulty():
+    inputs = run(iph=[500e-12] * 16)
+    inputs["events"] = []
+    assert figures(inputs)["faults"] == 16
+
+
+@pytest.mark.parametrize("mode", [0.5, 2, -1])
+def test_garbled_readout_fails(mode):
+    inputs = run()
+    inputs["params"]["readout"] = mode
+    with pytest.raises(cf.BenchError):
+        figures(inputs)
 
 
 def test_no_fpn_when_a_pixel_is_silent():
@@ -234,7 +280,7 @@ def test_missing_values_fail(name):
         figures(inputs)
 
 
-@pytest.mark.parametrize("name", ["v_eh", "iph0", "iph9", "t_max"])
+@pytest.mark.parametrize("name", ["v_eh", "iph0", "iph9", "t_max", "readout"])
 def test_missing_params_fail(name):
     inputs = run()
     del inputs["params"][name]
