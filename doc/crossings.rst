@@ -12,7 +12,8 @@ started with ``make crossings``, which runs
 every bench and corner and leaves each run in
 ``build/crossings/NAME/BENCH``. Every figure below comes from the schematic
 of the load_bias comparator (commit 3f848b5 and the hold of 2^20 cycles),
-with no mismatch, from ``make -k -j3 crossings`` in a clean clone.
+with no mismatch, from ``make -k -j3 crossings`` in a clean clone, except
+the comparator noise of section 5, which comes from the present noise bench.
 
 1. Corners
 ==========
@@ -214,8 +215,8 @@ capacitors low at tt.
 The delay bench runs one pixel at 1 nA with load_bias, its line, keeper,
 shifter and a grant from kit flip-flops (request_delay, at most 20 us). The
 harvest bench runs one locked pixel at 1 nA into V_EH at 0.15 V (harvest,
-at least 90%). The comparator_noise bench runs .noise at the first stage's
-balance point (at most 2 mV), and prints no figure when it finds none.
+at least 90%). The noise column is the comparator_noise figure of section 5
+(at most 2 mV).
 
 .. list-table::
    :header-rows: 1
@@ -232,19 +233,19 @@ balance point (at most 2 mV), and prints no figure when it finds none.
    * - ff_hot_low
      - 14.01
      - 97.76
-     - no figure, failed
+     - 0.492
    * - fs_hot_high
      - 21.60, missed
      - 97.84
-     - no figure, failed
+     - 0.898
    * - fs_hot_low
      - 30.01, missed
      - 97.84
-     - no figure, failed
+     - 0.443
    * - sf_cold_low
      - 42.01, missed
      - 99.995
-     - no figure, failed
+     - 0.328
    * - tt_rc_high
      - 23.53, missed
      - 99.95
@@ -261,18 +262,91 @@ but at ff_hot_low, as it does at the sign-off corners (27.08, 34.13 and
 to bring out1 from its clamp to the trip. At sf_cold_low the delay is
 42 us with vbp at ground; a scratch run before the level shifter's change
 saw the request 140 us before the crossing there, and the early firing of
-the load at sf remains open. The noise bench printed no figure at four
-corners because its latch did not come up in sensing mode (the sensing
-node read 0 to 0.51 V): the bench holds reset at 0.3 V to keep the DC
-solver off the latch's metastable point, and at these corners that is not
-enough. The locked pixel delivers at least 97.8% of its photocurrent at
-every crossed corner.
+the load at sf remains open. The locked pixel delivers at least 97.8% of
+its photocurrent at every crossed corner.
 
-5. Runs
+5. Comparator noise
+===================
+
+The comparator_noise bench clears the pixel's mode latch with a reset pulse
+in a transient and carries the state that the pulse leaves into every later
+operating point as a .nodeset. It then bisects for the balance point, where
+out2 sits halfway up to vsp, within 60 mV of the threshold, and runs .noise
+there. It prints noise_mv (output noise from 1 Hz to 10 MHz over the DC
+gain) and offset_mv only when the balance point is bracketed and every
+operating point of the search finds the latch in sensing.
+
+The following figures come from the schematic with no mismatch, each from
+``make build/crossings/NAME/comparator_noise/spec/values.csv``, which runs
+``signoff sim crossings/crossings.toml comparator_noise --corner NAME
+--samples 0``, on commit 2741945. The last column gives what the earlier
+bench printed on commit fdfc668, with the state of the latch read from a
+plain ngspice copy of each run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 38
+
+   * - Corner
+     - noise_mv
+     - offset_mv
+     - DC gain
+     - Earlier bench
+   * - ss_cold_high
+     - 0.319
+     - -1.57
+     - 384
+     - 0.319
+   * - ff_hot_low
+     - 0.492
+     - 3.91
+     - 69.1
+     - no figure, latch locked in 21 of 23 operating points, metastable in 2
+   * - fs_hot_high
+     - 0.898
+     - -6.83
+     - 80.1
+     - no figure, latch metastable in all 23
+   * - fs_hot_low
+     - 0.443
+     - -2.17
+     - 161
+     - no figure, latch metastable in all 23
+   * - sf_cold_low
+     - 0.328
+     - 7.05
+     - 57.1
+     - no figure, latch locked in all 23
+   * - tt_rc_high
+     - 0.338
+     - -0.33
+     - 253
+     - 0.338
+   * - tt_rc_low
+     - not run again
+     -
+     -
+     - 0.338
+
+The row is met at every crossed corner, and each of the six runs has a
+balance point within 7.1 mV of the threshold. The earlier bench printed no
+figure at four of them although its reset pulse had cleared the latch at
+each. The copies printed the latch nodes and out2 at every operating point,
+and in each the transient ended with sensing at vdd_periph and locked and
+hold near 0 V. The operating points that followed were each solved from
+scratch, nearly all of them through dynamic gmin stepping, whose first step
+puts 1 mS from every node to ground and discharges the latch. The latch
+then settled locked, or at its metastable point with sensing and locked
+both at 0.82 to 0.96 V. In both states hold is high, out1 is lifted to
+vdd_pix and out2 is held under 0.3 uV, so no balance point could be
+bracketed. The bench now starts gmin stepping at 1 uS, which the latch's
+gates outdrive (dome-spike design failures, item 4.8).
+
+6. Runs
 =======
 
 Each figure above names its run by corner and bench:
 ``signoff sim crossings/crossings.toml BENCH --corner NAME --samples 0``,
 from ``make -k -j3 crossings``. The first circuit's 35 runs took 747 s of
 one thread in all; the runs above shared the machine with a CI run and
-were not timed.
+were not timed. Each comparator_noise run of section 5 took 8 to 12 s.

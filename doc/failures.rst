@@ -348,3 +348,36 @@ kept outside the project.
     point above its threshold. The check now allows two maximum steps, and
     the column frame has no faults at tt, slow and fast. Runs: signoff sim
     column at tt, slow and fast.
+
+4.8 Noise bench lost the mode latch between operating points
+    The comparator_noise bench cleared the mode latch with a reset pulse in
+    a transient and then ran op, tf and .noise, each of which solves from
+    scratch. Reset rested at 0.3 V, which was meant to leave the latch one
+    DC solution, but the latch keeps two stable states and a metastable
+    one, and nothing carried the pulse's state over. Nearly
+    every op fell back to dynamic gmin stepping, whose first step puts
+    1 mS from every node to ground and discharges the latch. On the
+    extracted pixel at fast the transient left the latch in sensing, and
+    every op after it found the latch locked (sensing at 2.5 uV, hold at
+    1.62 V), with out2 held at 28 nV at both edges of the window, so no
+    figure was printed. On the schematic at fast 4 of the 23 ops of the
+    search landed at the metastable point, which steered the bisection
+    0.17 mV away from the balance point, and the figure of 0.425 mV came
+    from there. The bench now writes the latch levels that the reset pulse
+    leaves into a .nodeset, starts dynamic gmin stepping at 1 uS
+    (gminfactor 1e4), which the latch's gates outdrive, and prints a
+    figure only if every op of the search finds the latch in sensing. The
+    transient operating point of ngspice, which stops unsettled after
+    10 us, is switched off. The DC gain comes from an AC run at 1 mHz,
+    which agrees with tf to six digits, because tf in ngspice-45 crashes on
+    any deck with a .nodeset. Reset now rests at 0 V, and 0.3 V gives the
+    same figure. On the extracted pixel the bench gives 0.333, 0.210 and
+    0.179 mV at tt, slow and fast (offsets -0.22, -4.04 and 1.32 mV), and
+    on the schematic 0.338, 0.413 and 0.463 mV (offsets -0.33, -1.25 and
+    1.07 mV). Ten mismatch samples at tt on the extracted pixel all have a
+    balance point, with offsets of -7.59 to 9.67 mV (sigma 5.25 mV) and
+    noise of 0.094 to 0.480 mV. Runs: signoff sim comparator_noise at tt,
+    slow and fast, with and without --schematic, and at tt with 10
+    samples, on commit 2741945; the earlier bench at fast, with and
+    without --schematic, on commit fdfc668, and plain ngspice copies of
+    both.
