@@ -57,11 +57,17 @@ runs that sign-off makes, and their sum.
      - 23 to 66 s
      - 3
      - 2 min
-   * - comparator_noise, stability
+   * - comparator_noise
+     - plain copies of ``signoff sim comparator_noise`` at tt and slow,
+       commit 2741945, extracted pixel
+     - 9.5 to 11.4 s
+     - 3
+     - 0.6 min
+   * - stability
      - ``signoff sim``, load_bias comparator
      - 4 to 8 s
-     - 6
-     - 1 min
+     - 3
+     - 0.4 min
    * - frame_timeout
      - ``signoff sim frame_timeout`` (Icarus)
      - 18 s
