@@ -150,19 +150,28 @@ kept outside the project.
     operating-point copies of sample 1.
 
 1.19 Wiring of the drawn pixel on the comparator's nodes (open)
-    The first drawing routed every net on metal2 tracks out to spines in
-    the cell's margin, and its extraction put 23.5 fF on out1, 21 fF on
-    out2 and 26 fF on detect_n, against 2 to 4 fF of estimates in the
-    schematic. The column frame at tt then showed a request delay of some
-    50 to 80 us and a T_int error of 16% (CI pre-run on commit aa8474b).
-    The comparator's devices now sit at the row ends next to the innermost
-    spines, with a free slot between the spines of out1 and out2, which
-    brings out1 to 10.2 fF, out2 to 15.2 fF and detect_n to 17.9 fF. The
-    delay bench on the extraction still gave 60.3 us at tt and 87.1 us at
-    slow, against 27.08 and 34.13 us on the schematic. A drawing with the
-    comparator as one compact group, its own short local wiring and no
-    track through the cell's width is the next step. Open. Runs: signoff
-    extraction of the pixel; signoff sim delay at tt and slow.
+    The first drawings routed every net on metal2 tracks out to spines in
+    the cell's margin. Their extractions put 10 to 26 fF on out1, out2 and
+    detect_n against 2 to 4 fF of estimates, and the request took 56.94 us
+    at tt and 80.75 us at slow (CI run on commit b91a3ae). The comparator
+    is now one group: the pair in the second row, with the cascode node
+    brought up through a slot in its middle, and every other comparator
+    device in the row above. M17, M49, M18, M22 and M23 have their gate
+    contacts drawn below, so out1 and detect_n are reached only from the
+    channel under that row, and out2 runs on metal2 inside the row. No
+    other track comes within two tracks of these nodes, because sidewall
+    coupling on metal2 falls off slowly. The extraction gives 3.70 fF on
+    out1, 2.68 fF on out2 and 3.40 fF on detect_n, of which 0.12, 0.10 and
+    0.36 fF go to switching nets, in 2229 um2 instead of 3066 um2. The
+    request takes 34.80 us at tt and 46.29 us at slow, against 23.10 us at
+    tt on the schematic without wiring. Of the 11.7 us that the wiring
+    still adds at tt, 6.6 us sit on out1 (0.9 us of them in its 0.16 fF to
+    out2, inside M14 and M17), 2.2 us on out2, 1.6 us on the cascode node
+    and none on detect_n. Open while the request delay is missed. Runs:
+    signoff run of the pixel and signoff sim delay at tt and slow on commit
+    1ebb241; signoff sim delay at tt with --schematic; the delay bench on
+    extractions less one node's wiring (pixel comparator attempts, drawn
+    pixel).
 
 1.20 No firing under uniform light (open)
     In the uniform bench (16 pixels at 500 pA) no pixel fired within the

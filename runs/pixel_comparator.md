@@ -159,3 +159,40 @@ What is still open:
 - request_delay misses its 20 us at every corner. The first stage takes about 23 us at slow to bring out1 to the trip, because out1 still lags its balance level by 34 mV at the crossing and only the pair's growing differential current (about 1 pA/us into 6 fF) pulls it down. Three trip units instead of eight gave 21.2 us at tt but 29.4 us at slow and 12 mV of offset. The second stage and detect pull-down add about 8.6 us at slow against the 2 us budgeted.
 - At sf 0 C 0.40 V the pixel fires before its crossing (above).
 - The power bench's vth_line row, 0.521% (at most 0.5) at tt, is missed. No figure of that row exists for the third comparator, so it is not known whether the change moved it.
+
+## Drawn pixel: one comparator group (installed)
+
+The column benches simulate the pixel's C-only extraction, and the earlier drawing, with the comparator at the row ends next to spines in the cell's margin, put 10.2 fF of wiring on out1, 15.2 fF on out2 and 17.9 fF on detect_n. The request then took 56.94 us at tt and 80.75 us at slow (CI run on commit b91a3ae). The schematic and its devices are unchanged by the attempts below, which move only placement and wiring in layout/pixel.tcl.
+
+Each wiring figure is the sum of the extracted capacitors on the node, in fF, from `signoff run signoff/pixel.toml` on a draft of the layout (extraction). The delays come from `signoff sim signoff/dome_spike.toml delay --corner C` on the same draft (extraction).
+
+| No. | Change | out1 / out2 / detect_n | Area | Delay |
+|---|---|---|---|---|
+| 1 | Comparator as one group: pair in the second row, all other comparator devices in the row above on their own n-well segments, each fast node joined across that row by a riser | 7.60 / 7.79 / 5.09 | 3617 um2 | |
+| 2 | Logic rows moved beside the input switches and the pair; pair with the threshold units in its middle and the cascode riser between them | 6.40 / 5.98 / 4.79 | 2675 um2 | |
+| 3 | Gate contacts below on M17, M49, M18, M22 and M23, so out1 and detect_n stay under the row and out2 above it, with no riser; diode M13 joined on the spot | 4.79 / 4.88 / 3.31 | 2682 um2 | |
+| 4 | Gaps between devices and to taps 0.35 um instead of 0.6 um | 4.53 / 4.57 / 3.69 | 2496 um2 | |
+| 5 | No taps at the ends of the first-stage segment | 3.99 / 4.38 / 3.69 | 2375 um2 | |
+| 6 | Row gap 0.6 um instead of 0.8 um (0.5 um broke met1.2 at the pfet gate contacts drawn below); detect pull-down first in its segment | 3.91 / 4.04 / 4.16 | 2274 um2 | |
+| 7 | vbn spine on the right, away from out1 (not kept: vss and vdd_pix took its track) | 3.84 / 4.04 / 4.16 | 2303 um2 | |
+| 8 | Sources and drains on a well net strapped to the tap beside them, so vsp needs no riser next to out2 | 3.91 / 3.49 / 4.10 | 2245 um2 | |
+| 9 | No other track within two tracks of a fast node, where one was allowed on the second | 3.74 / 3.39 / 3.93 | 2303 um2 | 35.20 us at tt |
+| 10 | out2 on metal2 inside the row, 1.6 um over its base, instead of in the channel above | 3.75 / 2.68 / 3.40 | 2229 um2 | |
+| 11 | MIM 0.6 um further left, clear of the cascode riser (installed, commit 1ebb241; cascode node 4.19 fF) | 3.70 / 2.68 / 3.40 | 2229 um2 | 34.80 us at tt, 46.29 us at slow |
+| 12 | No n-tap at the load's drain end (not kept: Magic's LU.3 finds p-diffusion 15 um from an n-tap) | 3.58 / 2.68 / 3.41 | 2186 um2 | |
+| 13 | M14 and M15 swapped, so out2 does not start over an out1 contact (not kept: 0.16 fF from ack_n onto out2) | 3.56 / 2.89 / 3.40 | 2229 um2 | |
+| 14 | Three free tracks beside a fast node (not kept) | 3.61 / 2.68 / 3.33 | 2258 um2 | |
+
+The same delay bench at tt gives 23.10 us on the schematic, which carries no wiring (`--schematic`). To place the remaining 11.7 us, the bench was run on a scratch copy of signoff/dome_spike.toml whose pixel is set, through `extracted`, to the extraction of attempt 11 less the wiring named below. All figures are at tt.
+
+| Wiring removed from the extraction | Delay |
+|---|---|
+| none | 34.80 us |
+| out1, 3.70 fF | 28.21 us |
+| out2, 2.68 fF | 32.58 us |
+| cascode, 4.19 fF | 33.23 us |
+| detect_n, 3.40 fF | 34.81 us |
+| out1 to out2 only, 0.16 fF | 33.90 us |
+| out1 to vbn, vbp and vsp only, 0.82 fF | 33.56 us |
+
+out1 costs about 1.8 us per fF and its coupling to out2 about 5.6 us per fF, because the second stage's gain multiplies it. That coupling lies inside M14 and M17, between each gate and the contact beside it. detect_n is fast enough from its 1.8 V pull-down that its wiring does not show.
