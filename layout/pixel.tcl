@@ -574,15 +574,14 @@ dict for {key span} $span_of {
 }
 
 # ---------------------------------------------------------------- C_int
-# The MIM sits over the lower rows on the left, level with the pair, and
-# 0.6 um past the cell's left edge so that its bottom plate clears the
-# cascode riser. Both plates leave on the left, the bottom plate (vss) on
-# metal3 and the top plate (pd_k) on metal4, level with the pair row where
-# no track runs, and no other metal3 comes within 1.15 um of the bottom
-# plate.
+# The MIM is centred on the pair, so that all six units lie under it
+# alike, and it ends just below the channel under the comparator's row.
+# Both plates leave on the left, the bottom plate (vss) on metal3 and the
+# top plate (pd_k) on metal4, level with the pair row where no track
+# runs, and no other metal3 comes within 1.15 um of the bottom plate.
 
-set mim_x -0.6
-set mim_y [expr {max(0.0, [dict get $row_base 1] + [dict get $row_height 1] / 2 - 11.2)}]
+set mim_x [expr {[dict get $link_x cascode] - 11.93}]
+set mim_y [expr {max(0.0, [dict get $channel_y 2.below] - 0.2 - 22.4)}]
 box $mim_x $mim_y $mim_x $mim_y
 set params [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
 dict set params w 22
