@@ -155,23 +155,24 @@ kept outside the project.
     detect_n against 2 to 4 fF of estimates, and the request took 56.94 us
     at tt and 80.75 us at slow (CI run on commit b91a3ae). The comparator
     is now one group: the pair in the second row, with the cascode node
-    brought up through a slot in its middle, and every other comparator
-    device in the row above. M17, M49, M18, M22 and M23 have their gate
-    contacts drawn below, so out1 and detect_n are reached only from the
-    channel under that row, and out2 runs on metal2 inside the row. No
-    other track comes within two tracks of these nodes, because sidewall
-    coupling on metal2 falls off slowly. The extraction gives 3.70 fF on
-    out1, 2.68 fF on out2 and 3.40 fF on detect_n, of which 0.12, 0.10 and
-    0.36 fF go to switching nets, in 2229 um2 instead of 3066 um2. The
-    request takes 34.80 us at tt and 46.29 us at slow, against 23.10 us at
-    tt on the schematic without wiring. Of the 11.7 us that the wiring
-    still adds at tt, 6.6 us sit on out1 (0.9 us of them in its 0.16 fF to
-    out2, inside M14 and M17), 2.2 us on out2, 1.6 us on the cascode node
-    and none on detect_n. Open while the request delay is missed. Runs:
-    signoff run of the pixel and signoff sim delay at tt and slow on commit
-    1ebb241; signoff sim delay at tt with --schematic; the delay bench on
-    extractions less one node's wiring (pixel comparator attempts, drawn
-    pixel).
+    brought up through a slot in its middle and C_int centred over it, and
+    every other comparator device in the row above. M17, M49, M18, M22 and
+    M23 have their gate contacts drawn below, so out1 and detect_n are
+    reached only from the channel under that row, and out2 runs on metal2
+    inside the row. No other track comes within two tracks of these nodes,
+    because sidewall coupling on metal2 falls off slowly. The extraction
+    gives 3.60 fF on out1, 2.70 fF on out2 and 3.40 fF on detect_n, of
+    which 0.12, 0.10 and 0.36 fF go to switching nets, in 2229 um2 instead
+    of 3066 um2, and pd_k's coupling to switching nets fell from 6.9 to
+    0.17 fF. The request takes 34.96 us at tt and 46.36 us at slow, against
+    23.10 us at tt on the schematic without wiring. Of the 11.7 us that
+    the wiring still added at tt on commit 1ebb241, 6.6 us sat on out1
+    (0.9 us of them in its 0.16 fF to out2, inside M14 and M17), 2.2 us on
+    out2, 1.6 us on the cascode node and none on detect_n. Open while the
+    request delay is missed. Runs: signoff run of the pixel and signoff sim
+    delay at tt and slow on commit 1770c48; signoff sim delay at tt with
+    --schematic; the delay bench on extractions less one node's wiring
+    (pixel comparator attempts, drawn pixel).
 
 1.20 No firing under uniform light (open)
     In the uniform bench (16 pixels at 500 pA) no pixel fired within the

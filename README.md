@@ -79,11 +79,11 @@ The following table sets the rows that the drawn pixel moves beside the schemati
 
 The comparator's offset is 4.37 mV (one sigma over 10 samples at tt, schematic, `signoff sim ... comparator_noise --corner tt --samples 10`). Schematic column runs of this comparator were started with `--schematic` and ran past their 30-minute limit on a loaded machine, so the column rows have no schematic figure here.
 
-The comparator now fires at every corner, where the first circuit's was dead at fast. On the schematic it meets noise, harvest and stability at tt, slow and fast; on the extraction the noise bench finds no balance point at fast. It misses the request delay, which sets the T_int error, and in that run the drawn pixel's wiring on out1, out2 and detect_n (10 to 18 fF) doubled the delay. With the comparator since drawn as one group, that wiring is 2.7 to 3.7 fF in 2229 um2, and the request takes 34.80 us at tt and 46.29 us at slow on the extraction (`signoff sim signoff/dome_spike.toml delay` on commit 1ebb241). Under a uniform 500 pA, where all 16 comparators balance at once, no pixel fires in 29 of the 30 samples, so the FPN row has no figure. doc/failures.rst keeps these with what is known of their causes, runs/ records the attempts, and doc/crossings.rst the crossed corners. The frame below is the column run at tt from the CI run: the bright pixels fire well after their node crosses V_tap.
+The comparator now fires at every corner, where the first circuit's was dead at fast. On the schematic it meets noise, harvest and stability at tt, slow and fast; on the extraction the noise bench finds no balance point at fast. It misses the request delay, which sets the T_int error, and in that run the drawn pixel's wiring on out1, out2 and detect_n (10 to 18 fF) doubled the delay. With the comparator since drawn as one group, that wiring is 2.7 to 3.6 fF in 2229 um2, and the request takes 34.96 us at tt and 46.36 us at slow on the extraction (`signoff sim signoff/dome_spike.toml delay` on commit 1770c48). Under a uniform 500 pA, where all 16 comparators balance at once, no pixel fires in 29 of the 30 samples, so the FPN row has no figure. doc/failures.rst keeps these with what is known of their causes, runs/ records the attempts, and doc/crossings.rst the crossed corners. The frame below is the column run at tt from the CI run: the bright pixels fire well after their node crosses V_tap.
 
 ![One frame at tt](doc/column_frame_tt.png)
 
-The drawn pixel is shown below (doc/pixel_layout.png, written by doc/plot_layout.py through `make layout-plot`): the 22 x 22 um MIM of C_int sits over the devices, the input pair is drawn as four units between two dummies, the rest of the comparator is one row above the pair, and the vdd_pix, vsp and vdd_periph pfets sit in separate n-wells.
+The drawn pixel is shown below (doc/pixel_layout.png, written by doc/plot_layout.py through `make layout-plot`). The 22 x 22 um MIM of C_int sits over the devices, centred on the input pair, which is drawn as four units between two dummies. The rest of the comparator fills the row above the pair, and the vdd_pix, vsp and vdd_periph pfets sit in separate n-wells.
 
 ![The drawn pixel](doc/pixel_layout.png)
 

@@ -178,12 +178,13 @@ Each wiring figure is the sum of the extracted capacitors on the node, in fF, fr
 | 8 | Sources and drains on a well net strapped to the tap beside them, so vsp needs no riser next to out2 | 3.91 / 3.49 / 4.10 | 2245 um2 | |
 | 9 | No other track within two tracks of a fast node, where one was allowed on the second | 3.74 / 3.39 / 3.93 | 2303 um2 | 35.20 us at tt |
 | 10 | out2 on metal2 inside the row, 1.6 um over its base, instead of in the channel above | 3.75 / 2.68 / 3.40 | 2229 um2 | |
-| 11 | MIM 0.6 um further left, clear of the cascode riser (installed, commit 1ebb241; cascode node 4.19 fF) | 3.70 / 2.68 / 3.40 | 2229 um2 | 34.80 us at tt, 46.29 us at slow |
+| 11 | MIM 0.6 um further left, clear of the cascode riser (commit 1ebb241; cascode node 4.19 fF) | 3.70 / 2.68 / 3.40 | 2229 um2 | 34.80 us at tt, 46.29 us at slow |
 | 12 | No n-tap at the load's drain end (not kept: Magic's LU.3 finds p-diffusion 15 um from an n-tap) | 3.58 / 2.68 / 3.41 | 2186 um2 | |
 | 13 | M14 and M15 swapped, so out2 does not start over an out1 contact (not kept: 0.16 fF from ack_n onto out2) | 3.56 / 2.89 / 3.40 | 2229 um2 | |
 | 14 | Three free tracks beside a fast node (not kept) | 3.61 / 2.68 / 3.33 | 2258 um2 | |
+| 15 | MIM centred on the pair, so all six units lie under it alike, instead of ending between M9a and M9b (installed, commit 1770c48; cascode node 4.82 fF) | 3.60 / 2.70 / 3.40 | 2229 um2 | 34.96 us at tt, 46.36 us at slow |
 
-The same delay bench at tt gives 23.10 us on the schematic, which carries no wiring (`--schematic`). To place the remaining 11.7 us, the bench was run on a scratch copy of signoff/dome_spike.toml whose pixel is set, through `extracted`, to the extraction of attempt 11 less the wiring named below. All figures are at tt.
+The same delay bench at tt gives 23.10 us on the schematic, which carries no wiring (`--schematic`). To place the remaining 11.7 us of attempt 11, the bench was run on a scratch copy of signoff/dome_spike.toml whose pixel is set, through `extracted`, to the extraction of that attempt less the wiring named below. All figures are at tt.
 
 | Wiring removed from the extraction | Delay |
 |---|---|
