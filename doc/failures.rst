@@ -163,8 +163,9 @@ kept outside the project.
     because sidewall coupling on metal2 falls off slowly. The extraction
     gives 3.60 fF on out1, 2.70 fF on out2 and 3.40 fF on detect_n, of
     which 0.12, 0.10 and 0.36 fF go to switching nets, in 2229 um2 instead
-    of 3066 um2, and pd_k's coupling to switching nets fell from 6.9 to
-    0.17 fF. The request takes 34.96 us at tt and 46.36 us at slow, against
+    of 3066 um2, and pd_k's coupling to switching nets fell from 6.9 fF
+    (extraction of commit fdfc668) to 0.17 fF. The request takes 34.96 us
+    at tt and 46.36 us at slow, against
     23.10 us at tt on the schematic without wiring. Of the 11.7 us that
     the wiring still added at tt on commit 1ebb241, 6.6 us sat on out1
     (0.9 us of them in its 0.16 fF to out2, inside M14 and M17), 2.2 us on
