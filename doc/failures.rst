@@ -165,15 +165,15 @@ kept outside the project.
     which 0.12, 0.10 and 0.36 fF go to switching nets, in 2229 um2 instead
     of 3066 um2, and pd_k's coupling to switching nets fell from 6.9 fF
     (extraction of commit fdfc668) to 0.17 fF. The request takes 34.96 us
-    at tt and 46.36 us at slow, against
-    23.10 us at tt on the schematic without wiring. Of the 11.7 us that
-    the wiring still added at tt on commit 1ebb241, 6.6 us sat on out1
-    (0.9 us of them in its 0.16 fF to out2, inside M14 and M17), 2.2 us on
-    out2, 1.6 us on the cascode node and none on detect_n. Open while the
-    request delay is missed. Runs: signoff run of the pixel and signoff sim
-    delay at tt and slow on commit 1770c48; signoff sim delay at tt with
-    --schematic; the delay bench on extractions less one node's wiring
-    (pixel comparator attempts, drawn pixel).
+    at tt and 46.36 us at slow, against 23.10 us at tt on the schematic
+    without wiring. Of the 11.7 us that the wiring still added at tt on
+    commit 1ebb241, 6.6 us sat on out1 (0.9 us of them in its 0.16 fF to
+    out2, inside M14 and M17), 2.2 us on out2, 1.6 us on the cascode node
+    and none on detect_n. Open while the request delay is missed. Runs:
+    signoff run of the pixel and signoff sim delay at tt and slow on
+    commit 1770c48; signoff sim delay at tt with --schematic; the delay
+    bench on extractions less one node's wiring (pixel comparator
+    attempts, drawn pixel).
 
 1.20 No firing under uniform light (open)
     In the uniform bench (16 pixels at 500 pA) no pixel fired within the
