@@ -8,7 +8,9 @@
 * recovered from the power-up lock, as it does in the controller's hold.
 .param t_start=1m t_hold=1.06m t_stop=1.75m frame_length=0.7m
 .csparam t_stop={t_stop} frame_length={frame_length} half_periph={vdd_periph/2}
-.csparam t_step=0.2u t_max=1u
+* Events are not judged here, so the maximum step is left to the clock and
+* the error control (5 us against the column bench's 1 us).
+.csparam t_step=0.2u t_max=5u
 .csparam write_frame=0 readout=0
 
 *---------------------------------------------------------------- DUT
