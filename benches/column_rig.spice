@@ -8,11 +8,12 @@
 * default gmin of 1 pS at every junction of the tap tree pulls the tap down,
 * and an abstol of 1 pA lets it drift. At 1 fS and 0.1 pA the tap moves by
 * 0.05 mV at tt against 1e-18 and 1e-15, and the operating point converges
-* by gmin stepping. Dynamic gmin stepping from its default 1 mS failed in
-* some mismatch samples and fell through to true gmin stepping or to a
-* transient start; from 1 uS it converges in half the iterations.
+* by gmin stepping. Dynamic gmin stepping from its default 1 mS with 100
+* iterations a step failed in some mismatch samples and fell through to a
+* transient start; from 1 uS with 1000 iterations a step it converges, in
+* half the iterations.
 .option klu
-.option gmin=1e-15 abstol=1e-13 gminfactor=1e4
+.option gmin=1e-15 abstol=1e-13 gminfactor=1e4 itl1=1000
 
 * Any XSPICE device makes ngspice cut trtol from 7 to 1 for the whole
 * circuit, which doubles the time points of a frame. The controller's side

@@ -140,14 +140,21 @@ kept outside the project.
     50 x 50 um, which gives 64.3, 78.8 and 62.3 degrees at tt, slow and
     fast. Run: signoff sim stability at tt, slow and fast.
 
-1.18 Operating point lost under mismatch (open)
-    With load_bias in the column, two of three mismatch samples of the
-    uniform bench at tt found no operating point: dynamic gmin, true gmin
-    and source stepping failed, and ngspice fell back to a transient start.
-    Such runs are voided by the figures script (item 1.8), so the fpn row
-    has no value from them. A higher iteration limit and more stepping did
-    not help. Open. Run: signoff sim uniform at tt with 3 samples, and
-    operating-point copies of sample 1.
+1.18 Operating point lost under mismatch
+    With load_bias in the column, some mismatch samples of the uniform
+    bench found no operating point: dynamic gmin stepping from its default
+    1 mS failed, then true gmin stepping and source stepping (KLU reported
+    a singular matrix at out2), and ngspice fell back to a transient start,
+    which voids the run (item 1.8), or stepped for over 20 minutes at
+    slow. Dynamic gmin stepping from 1 uS (gminfactor 1e4) with up to 1000
+    iterations a step (itl1) converged in every sample tried (tt samples 1
+    to 3, slow samples 1 to 3), in 3,300 to 7,600 iterations or 50 to
+    100 s, against 7,195 iterations for tt sample 1 before. The column rig
+    now sets both. A shunt of 1 fS on every node, gminfactor 1e5, and the
+    lock lines held at the controller's reset state during the operating
+    point did not help. Runs: operating-point copies of signoff sim
+    uniform at tt and slow, samples 1 to 3, with ngspice's iteration
+    counts (rusage).
 
 1.19 Wiring of the drawn pixel on the comparator's nodes (open)
     The first drawings routed every net on metal2 tracks out to spines in
