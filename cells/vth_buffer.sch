@@ -13,7 +13,7 @@ C {devices/ipin.sym} -380 -600 0 0 {name=p3 lab=vbn}
 C {devices/ipin.sym} -380 -580 0 0 {name=p4 lab=in}
 C {devices/opin.sym} -380 -560 0 0 {name=p5 lab=out}
 T {pfet loads} -20 -520 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -420 0 0 {name=M3 L=4 W=1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -420 0 0 {name=M3 L=3 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -21,9 +21,9 @@ C {devices/lab_pin.sym} 20 -450 0 0 {name=l1 lab=vdd_pix}
 C {devices/lab_pin.sym} -20 -420 0 0 {name=l2 lab=sense}
 C {devices/lab_pin.sym} 20 -390 0 0 {name=l3 lab=sense}
 C {devices/lab_pin.sym} 20 -420 0 0 {name=l4 lab=vdd_pix}
-T {W/L 0.25 as before, small
-gates for a fast load pole} 60 -470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -420 0 0 {name=M4 L=4 W=1 nf=1 mult=1
+T {W/L 0.14, out of triode at fast,
+where the offset would follow vbn} 60 -470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -420 0 0 {name=M4 L=3 W=0.42 nf=1 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -31,7 +31,9 @@ C {devices/lab_pin.sym} 420 -450 0 0 {name=l5 lab=vdd_pix}
 C {devices/lab_pin.sym} 380 -420 0 0 {name=l6 lab=sense}
 C {devices/lab_pin.sym} 420 -390 0 0 {name=l7 lab=sink}
 C {devices/lab_pin.sym} 420 -420 0 0 {name=l8 lab=vdd_pix}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -420 0 0 {name=M5 L=4 W=1 nf=1 mult=1
+T {two units, output at
+twice the diode current} 460 -470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -420 0 0 {name=M5 L=3 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -39,7 +41,7 @@ C {devices/lab_pin.sym} 820 -450 0 0 {name=l9 lab=vdd_pix}
 C {devices/lab_pin.sym} 780 -420 0 0 {name=l10 lab=drive}
 C {devices/lab_pin.sym} 820 -390 0 0 {name=l11 lab=drive}
 C {devices/lab_pin.sym} 820 -420 0 0 {name=l12 lab=vdd_pix}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -420 0 0 {name=M6 L=4 W=1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -420 0 0 {name=M6 L=3 W=0.42 nf=1 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -47,7 +49,7 @@ C {devices/lab_pin.sym} 1220 -450 0 0 {name=l13 lab=vdd_pix}
 C {devices/lab_pin.sym} 1180 -420 0 0 {name=l14 lab=drive}
 C {devices/lab_pin.sym} 1220 -390 0 0 {name=l15 lab=out}
 C {devices/lab_pin.sym} 1220 -420 0 0 {name=l16 lab=vdd_pix}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -420 0 0 {name=M10 L=4 W=0.65 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -420 0 0 {name=M10 L=5.25 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -55,9 +57,9 @@ C {devices/lab_pin.sym} 1620 -450 0 0 {name=l17 lab=vdd_pix}
 C {devices/lab_pin.sym} 1580 -420 0 0 {name=l18 lab=drive}
 C {devices/lab_pin.sym} 1620 -390 0 0 {name=l19 lab=sense}
 C {devices/lab_pin.sym} 1620 -420 0 0 {name=l20 lab=vdd_pix}
-T {cross-coupled at 0.65 of a diode,
-five times the gain at the same current} 1660 -470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -420 0 0 {name=M11 L=4 W=0.65 nf=1 mult=1
+T {cross-coupled at 0.57 of a diode,
+nearly four times the gain at the same current} 1660 -470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -420 0 0 {name=M11 L=5.25 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -90,7 +92,7 @@ C {devices/lab_pin.sym} 400 -130 0 0 {name=l34 lab=feedback}
 T {feedback strap, opened
 for loop-gain runs} 460 -210 0 0 0.2 0.2 {}
 T {nfet mirror} 380 -20 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 80 0 0 {name=M7 L=2 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 80 0 0 {name=M7 L=4 W=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -98,8 +100,9 @@ C {devices/lab_pin.sym} 420 50 0 0 {name=l35 lab=sink}
 C {devices/lab_pin.sym} 380 80 0 0 {name=l36 lab=sink}
 C {devices/lab_pin.sym} 420 110 0 0 {name=l37 lab=vss}
 C {devices/lab_pin.sym} 420 80 0 0 {name=l38 lab=vss}
-T {small, for a fast sink pole} 460 30 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 80 0 0 {name=M8 L=2 W=1 nf=1 mult=1
+T {long, so the offset does not
+follow the tail current at fast} 460 30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 80 0 0 {name=M8 L=4 W=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -119,8 +122,8 @@ C {devices/lab_pin.sym} 20 320 0 0 {name=l46 lab=vss}
 T {four tail units, 0.8 nA
 at the default tail code} 60 270 0 0 0.2 0.2 {}
 T {line decoupling} 1180 220 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 320 0 0 {name=C1 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 320 0 0 {name=C1 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 290 0 0 {name=l47 lab=out}
 C {devices/lab_pin.sym} 1200 350 0 0 {name=l48 lab=vss}
-T {about 0.55 pF, a lock kick
-near 0.2 mV on the line} 1260 270 0 0 0.2 0.2 {}
+T {about 0.3 pF, 70 deg of
+phase margin at tt} 1260 270 0 0 0.2 0.2 {}
