@@ -265,6 +265,9 @@ kept outside the project.
     at tt and 390 us at slow, longer than the tens of microseconds planned
     against the kicks of locking pixels. The kick itself is estimated at
     0.2 mV on about 0.9 pF and has not been simulated with the real pixel. Run: signoff sim stability at tt and slow; the kick is a hand estimate.
+    The buffer of item 3.8 brings the time constant to 23 us at tt and
+    132 us at slow. Run: signoff sim stability at tt and slow on commit
+    e07884d.
 
 3.6 Delay bench blind at slow
     The delay bench found no request at slow in the CI run of commit
@@ -280,16 +283,36 @@ kept outside the project.
     settle count must come from this figure. Run: signoff sim ladder at
     slow (code_step_settle_us).
 
-3.8 Threshold line kicked by the pixels (open)
-    The power-up lock lifts the V_th line by 45 to 88 mV, the unlock at
-    frame start drops it by 45 mV, and reset release lifts it by 35 mV,
-    because the pair's common sources of all 16 pixels jump together. The
-    buffer, with at most its 0.8 nA tail to restore the line, needs about
-    300 us. At a 5 nA crossing the line is off by 1.31% of the swing at tt,
-    2.62% at slow and 0.54% at fast against 0.5%. A 10 pF line capacitor
-    made it worse (3.42% at tt). The column benches start the frame 1 ms
-    after power-up, as the hold does. Open. Run: signoff sim power at tt,
-    slow and fast (vth_error_pct).
+3.8 Threshold line kicked by the pixels (open at slow)
+    When reset clears the latches at frame start, all 16 integrating nodes
+    rise from ground to VDD, and in the drawn pixel each is coupled to vth
+    by 0.49 fF of wiring. The pixels' tail and cascode nodes then settle for
+    tens of microseconds and push a steady current into the line, and vbn
+    is kicked by 58 mV and needs about 300 us to recover. On the extracted
+    pixel the first buffer, with a unity-gain frequency of 1.45 kHz at tt,
+    left the line off by 1.51% of the swing at tt, 5.17% at slow and 2.33%
+    at fast against 0.5%. A 10 pF line capacitor made it worse (3.42% at
+    tt). With the 0.49 fF removed from the extraction the first buffer gives
+    0.71% at tt, so the drawn pixel should keep pd_k away from vth.
+
+    The buffer now has cross-coupled pfet loads at 0.57 of a diode, which
+    give nearly four times the gain at the same current, outputs at twice
+    the diode current and 0.3 pF of decoupling. Its unity-gain frequency is
+    6.96 kHz at tt with 70 deg of phase margin, and the line is off by
+    0.275% at tt and 0.221% at fast. The loads and the sink mirror are long
+    because shorter loads sit in triode at fast. The buffer's offset then
+    follows vbn by 0.13 mV per mV, and the line follows the recovery of vbn
+    (1.37% at fast). Pixel-supply power at tt is 2.95 nW.
+
+    At slow the line is still off by 1.83%. The tap has not settled from the
+    step from code 0 to code 8 as the controller comes up (item 3.7), and it
+    accounts for 0.48% by itself. At
+    0.40 V the loads need 0.35 V, so the tail node sits near 7 mV and the
+    buffer draws 0.36 nA against 1.50 nA at tt, and the line is still
+    recovering from the power-up lock when the frame starts. Runs: signoff
+    sim power and stability at tt, slow and fast on commit e07884d, and
+    scratch copies of the power bench for the causes (Threshold line at
+    reset release: attempts).
 
 4. Benches
 ==========
