@@ -40,3 +40,6 @@ The other rows that the buffer bears on were run on commit e07884d. The figures 
 | ladder_step (at most 4%) and settle_hold | 2.78 to 3.09% over 10 samples at tt, settled in 1287 us | `signoff sim signoff/dome_spike.toml ladder --corner tt` |
 | buffer offset over the same 10 samples | -14.8 to 8.6 mV (sigma 7.0 mV); -9.9 to 7.6 mV over 9 of them with the first buffer in scratch copies | as above |
 | power (at most 4 nW) | 2.948 nW at tt, 2.865 nW with the first buffer | `signoff sim signoff/dome_spike.toml power --corner tt` |
+| function_typ and function | 0 faults at tt | `signoff sim signoff/dome_spike.toml column --corner tt` |
+| tint_accuracy (at most 10%) | 14.87% at tt, 15.13% in the CI run with the first buffer | as above |
+| request_delay (at most 20 us) | 56.90 us at tt, 56.94 us in the CI run with the first buffer | `signoff sim signoff/dome_spike.toml delay --corner tt` |
