@@ -38,7 +38,7 @@ The other rows that the buffer bears on were run on commit e07884d. The figures 
 | stability (at least 60 deg) | 64.30 / 78.81 / 62.37 deg at tt / slow / fast, set by load_bias as before | `signoff sim signoff/dome_spike.toml stability --corner tt` (then slow, fast) |
 | buffer margin at the crossed corners | 67.7 deg at ss_cold_high, 85.4 at ff_hot_low, 90.8 at fs_hot_high, 93.6 at fs_hot_low, 71.1 at tt_rc_high, 69.5 at tt_rc_low; not measured at sf_cold_low, where load_bias has no crossing | `signoff sim crossings/crossings.toml stability --corner NAME --samples 0` |
 | ladder_step (at most 4%) and settle_hold | 2.78 to 3.09% over 10 samples at tt, settled in 1287 us | `signoff sim signoff/dome_spike.toml ladder --corner tt` |
-| buffer offset over the same 10 samples | -14.8 to 8.6 mV (sigma 7.0 mV); -9.9 to 7.6 mV over 9 of them with the first buffer in scratch copies | as above |
+| buffer offset over the same 10 samples | -14.8 to 8.6 mV (sigma 7.0 mV); -9.9 to 7.6 mV (sigma 6.6 mV) with the first buffer, in scratch copies of the same decks | as above |
 | power (at most 4 nW) | 2.948 nW at tt, 2.865 nW with the first buffer | `signoff sim signoff/dome_spike.toml power --corner tt` |
 | function_typ and function | 0 faults at tt | `signoff sim signoff/dome_spike.toml column --corner tt` |
 | tint_accuracy (at most 10%) | 14.87% at tt, 15.13% in the CI run with the first buffer | as above |
