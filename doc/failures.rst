@@ -306,13 +306,13 @@ kept outside the project.
 
     At slow the line is still off by 1.83%. The tap has not settled from the
     step from code 0 to code 8 as the controller comes up (item 3.7), and it
-    accounts for 0.48% by itself. At
-    0.40 V the loads need 0.35 V, so the tail node sits near 7 mV and the
-    buffer draws 0.36 nA against 1.50 nA at tt, and the line is still
-    recovering from the power-up lock when the frame starts. Runs: signoff
-    sim power and stability at tt, slow and fast on commit e07884d, and
-    scratch copies of the power bench for the causes (Threshold line at
-    reset release: attempts).
+    accounts for 0.48% by itself. At 0.40 V the loads take 0.35 V and the
+    input pair nearly all of the 0.22 V input, so the tail node sits near
+    7 mV and the buffer draws 0.36 nA against 1.50 nA at tt. The line is
+    then still 2.3 mV above the tap from the power-up lock when the frame
+    starts. Runs: signoff sim power and stability at tt, slow and fast on
+    commit e07884d, and scratch copies of the power bench for the causes
+    (Threshold line at reset release: attempts).
 
 4. Benches
 ==========
