@@ -436,3 +436,8 @@ C {devices/lab_pin.sym} 2980 320 0 0 {name=l194 lab=vbn}
 C {devices/lab_pin.sym} 3020 350 0 0 {name=l195 lab=vss}
 C {devices/lab_pin.sym} 3020 320 0 0 {name=l196 lab=vss}
 T {follower bias, as the diode current} 3060 270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 480 0 0 {name=C4 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3000 450 0 0 {name=l197 lab=vsp}
+C {devices/lab_pin.sym} 3000 510 0 0 {name=l198 lab=vss}
+T {holds vsp while a second stage switches, so
+its step does not reach the resting out1 nodes} 3060 430 0 0 0.2 0.2 {}

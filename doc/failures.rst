@@ -197,6 +197,20 @@ kept outside the project.
     firing) and after (every pixel fired, T_int 546.7 us); plain ngspice
     copies of that run with vsp, vcl, out1 and out2 saved.
 
+1.21 One pixel fires early in a mismatch sample (open)
+    In uniform sample 2, row 3 fires well before the others at every
+    corner: 429 us against a median of 513 us at tt, 396 against 550 us at
+    fast, and 59 us after reset release at slow. The same sample is early
+    at every corner, so it is mismatch, not noise. The clamp holds out1
+    about 34 mV above the second stage's trip, and the clamp diode and the
+    second-stage pfet are both W0.42 L0.42, whose threshold mismatch is of
+    the same order, so in a few pixels of a hundred out1 rests at or below
+    the trip and a small input step fires the pixel. Larger clamp and
+    second-stage devices (with their replicas in load_bias) would match
+    better, but the second-stage gate sits on out1, where each femtofarad
+    costs about 1.8 us of request delay. Open. Run: signoff sim uniform at
+    tt, slow and fast, 3 samples each, commit 48600b4.
+
 2. Request line and level shifter
 =================================
 
