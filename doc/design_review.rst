@@ -266,8 +266,8 @@ lists the findings.
      - With 1.2 pF of n-well on the ladder string the tap is still 65 mV
        off after a 32.8 ms hold at slow.
      - serious
-     - Each element carries its n-well diode; the hold is 2^19 cycles from
-       the measured ramp at slow; only the ladder bench ramps the string.
+     - Each element carries its n-well diode; the hold is 2^20 cycles from
+       the measured ramps at slow and sf, 0 C; only the ladder bench ramps the string.
      - row settle_hold: 262 ms at slow against a hold of 2^20 cycles
    * - 26
      - A trim target of 100 counts cannot be reached at 1 MHz.
@@ -327,4 +327,4 @@ the table below lists.
      - After rst_n the controller holds start off for a fixed settle count,
        set from the ladder's settling after a supply ramp at slow.
      - row settle_hold (ladder bench, supply ramp from zero, against the
-       hold, now 524,288 cycles)
+       hold, now 1,048,576 cycles)

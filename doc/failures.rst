@@ -291,8 +291,9 @@ kept outside the project.
     controller's first hold of 32,768 cycles, but the n-well capacitance of
     the 96 elements was not in the schematic. Each element now carries the
     kit's n-well diode (16 to 18 fF), and the tap settles in 262 ms at slow.
-    The hold is 2^19 cycles (524 ms at 1 MHz). Run: signoff sim ladder at
-    slow.
+    The hold was set to 2^19 cycles (524 ms at 1 MHz), and then to 2^20
+    cycles after the crossed corner sf, 0 C needed 888 ms (doc/crossings.rst).
+    Run: signoff sim ladder at slow.
 
 3.5 Line restoring time (open)
     The buffer restores the V_th line with a time constant of about 86 us

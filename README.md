@@ -89,7 +89,7 @@ The drawn pixel is shown below (doc/pixel_layout.png, written by doc/plot_layout
 
 ## 3. Operation
 
-rst_n is asserted asynchronously and released through a two-flop synchroniser. After it the controller holds every pixel locked, so the whole column harvests, sets vth_code to the default code 8, and accepts start only after a power-up hold of 2^19 cycles (524 ms at 1 MHz), sized from the ladder's settling after a supply ramp at the slow corner (262 ms with the n-well of every element). start is synchronised and acts on its rising edge, and an edge that arrives during the hold starts a frame when the hold ends. On start the controller latches fuse_code onto vth_code, drops the lock lines, raises reset one cycle later for 8 cycles and precharges every request line.
+rst_n is asserted asynchronously and released through a two-flop synchroniser. After it the controller holds every pixel locked, so the whole column harvests, sets vth_code to the default code 8, and accepts start only after a power-up hold of 2^20 cycles (1.05 s at 1 MHz), sized from the ladder's settling after a supply ramp at the slow corner (262 ms with the n-well of every element) and at sf, 0 C (888 ms). start is synchronised and acts on its rising edge, and an edge that arrives during the hold starts a frame when the hold ends. On start the controller latches fuse_code onto vth_code, drops the lock lines, raises reset one cycle later for 8 cycles and precharges every request line.
 
 Each pixel that fires pulls its row line low. The controller synchronises the row requests and stores each row's frame time at the clock edge that first samples it, so event_time lies 0 to 1 cycle after the request edge. It grants the oldest pending row (the lowest row on a tie), waits for the column request, locks the pixel, and precharges that row's line and the column line. Release is judged only on samples taken after the precharge ends, and both lines must read released on 4 samples in a row (a four-phase handshake with bounded waits). The event is then reported. A row whose column request or release does not come within 32 cycles is locked anyway and reported with event_flag. A frame ends when every row is served, or at the top of the 16-bit frame timer (65.5 ms at 1 MHz), where the rows still pending are served and every pixel that has not fired is locked.
 
