@@ -106,6 +106,21 @@ up to 1.3%, so the step stays at 1 us. The request edges of pixels above
 about 1.5 nA are resolved only to the maximum step (up to 2% of their
 T_int).
 
+The uniform bench judges only the firing, so it stops once every row has
+requested (a peak holder on each request line and a stop condition on all
+of them), and the readout that used to fill its frame is left to the
+column bench. It runs at a 5 us maximum step: on tt sample 1 the mean T_int
+moved by 0.01% and the FPN from 2.40 to 2.30%, where a pixel's lock kicks
+the line and others close to their crossing fire with it, so single firing
+times move by up to 8 us with any change of the time points (plain ngspice
+copies of the run). The operating point took 7,195 Newton iterations in
+tt sample 1 and failed in others. Dynamic gmin stepping from 1 uS with up
+to 1,000 iterations a step converges in every sample tried, in 3,300 to
+7,600 iterations, 50 to 100 s (doc/failures.rst 1.18). Of a 400 s uniform
+sample at tt, about 120 s were the operating point, 90 s the first
+millisecond before the frame and 190 s the frame itself, and 80% of the
+analysis time is spent loading the device models (ngspice rusage).
+
 4. The CI run
 =============
 
