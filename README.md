@@ -22,7 +22,7 @@ The analog blocks are xschem schematics on the SKY130 kit, the pixel is also dra
  event_valid, event_flag, event_addr[3:0], event_time[15:0], ready, frame_done <-- column_ctrl
 ```
 
-The comparator in each pixel is an nfet_01v8_lvt pair (16 um2 a side) on a 0.2 nA tail, with a pfet_01v8_lvt current-source load (50 um2) on the shared gate line vbp. load_bias holds vbp from the 1.8 V domain with a replica first stage, so the load can be turned off harder than zero gate drive at fast and still carry half the tail at slow. A clamp holds out1 near the trip of the second stage before the crossing, and both the clamp line vcl and the second stage's supply vsp come from the same replica, so they track over the corners.
+The comparator in each pixel is an nfet_01v8_lvt pair (16 um2 a side) on a 0.2 nA tail, with a pfet_01v8_lvt current-source load (50 um2) on the shared gate line vbp. load_bias holds vbp from the 1.8 V domain with a replica first stage, so the load can be turned off harder than zero gate drive at fast and still carry half the tail at slow. A clamp holds out1 near the trip of the second stage before the crossing, and both the clamp line vcl and the second stage's supply vsp come from the same replica, so they track over the corners. vsp is driven by a source follower and held by 3.2 pF, so that all 16 second stages can trip together under uniform light and one pixel's switching does not step the others' out1.
 
 ## 2. Results
 
