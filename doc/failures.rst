@@ -3,8 +3,11 @@ dome-spike design failures
 ==========================
 
 Each design failure met while building the column is kept here, with its
-cause and its fix. Every figure comes from the schematic. The run named
-after each item made its figures: "signoff sim BENCH at C" stands for
+cause and its fix. Items written before the pixel was drawn (1.1 to 1.18,
+2.1 to 2.7, 3.1 to 3.7 and 4.1 to 4.7) give schematic figures. The later
+items use the column benches, which simulate the C-only extraction of the
+drawn pixel with every other block on its schematic. The run named after
+each item made its figures: "signoff sim BENCH at C" stands for
 ``signoff sim signoff/dome_spike.toml BENCH --corner C``, and a scratch
 copy is a plain ngspice run of a copy of that bench or of a cell testbench
 kept outside the project.
@@ -198,18 +201,36 @@ kept outside the project.
     copies of that run with vsp, vcl, out1 and out2 saved.
 
 1.21 One pixel fires early in a mismatch sample (open)
-    In uniform sample 2, row 3 fires well before the others at every
-    corner: 429 us against a median of 513 us at tt, 396 against 550 us at
-    fast, and 59 us after reset release at slow. The same sample is early
-    at every corner, so it is mismatch, not noise. The clamp holds out1
-    about 34 mV above the second stage's trip, and the clamp diode and the
-    second-stage pfet are both W0.42 L0.42, whose threshold mismatch is of
-    the same order, so in a few pixels of a hundred out1 rests at or below
-    the trip and a small input step fires the pixel. Larger clamp and
+    In uniform sample 2 of commit 48600b4, row 3 fired well before the
+    others at every corner: 429 us against a median of 513 us at tt, 396
+    against 550 us at fast, and 59 us after reset release at slow. The same
+    pixel is early at every corner, so it is mismatch, not noise. With vsp
+    decoupled (item 1.22) slow sample 1 still has such a pixel (row 13 at
+    66 us). The suspected cause, not yet shown by a probe: the clamp holds
+    out1 about 34 mV above the second stage's trip, and the clamp diode and
+    the second-stage pfet are both W0.42 L0.42, whose threshold mismatch is
+    of the same order, so in a few pixels of a hundred out1 rests at or
+    below the trip and a small step fires the pixel. Larger clamp and
     second-stage devices (with their replicas in load_bias) would match
     better, but the second-stage gate sits on out1, where each femtofarad
-    costs about 1.8 us of request delay. Open. Run: signoff sim uniform at
-    tt, slow and fast, 3 samples each, commit 48600b4.
+    costs about 1.8 us of request delay. Open. Runs: signoff sim uniform at
+    tt, slow and fast with 3 samples on commit 48600b4, and at slow and
+    fast with 2 samples on commit 120291d.
+
+1.22 Resting pixels tripped by a switching neighbour
+    With vsp driven by a follower and the comparator drawn as one compact
+    group, the column bench at slow gave 2 faults: the 50 pA pixel fired
+    with the 68 pA pixel, 1.2 ms before its own crossing, while its V_n was
+    still 45 mV above V_th. When a second stage switches, its out2 and the
+    sink draw a burst of charge from vsp, which fell by 25 mV, and the
+    step reaches every resting out1 through the gate of its second-stage
+    pfet. out1 now carries only 3.6 fF of wiring, so the step is larger
+    than it was on the first drawing. A 3.2 pF MIM on vsp in load_bias holds
+    the line, and the column bench then gave 0 faults at tt, slow and fast,
+    with the T_int error within 6.0 to 9.3% (it had been 7.4 / 25.7 /
+    10.1%). Runs: signoff sim column at tt, slow and fast, before and after;
+    a plain ngspice copy of the slow run with vsp, vbn, vcl, vth and both
+    pixels' out1 and out2 saved.
 
 2. Request line and level shifter
 =================================
