@@ -3,7 +3,7 @@ dome-spike design failures
 ==========================
 
 Each design failure met while building the column is kept here, with its
-cause and its fix. Items written before the pixel was drawn (1.1 to 1.18,
+cause and its fix. Items written before the pixel was drawn (1.1 to 1.17,
 2.1 to 2.7, 3.1 to 3.7 and 4.1 to 4.7) give schematic figures. The later
 items use the column benches, which simulate the C-only extraction of the
 drawn pixel with every other block on its schematic. The run named after
