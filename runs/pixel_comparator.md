@@ -197,3 +197,11 @@ The same delay bench at tt gives 23.10 us on the schematic, which carries no wir
 | out1 to vbn, vbp and vsp only, 0.82 fF | 33.56 us |
 
 out1 costs about 1.8 us per fF and its coupling to out2 about 5.6 us per fF, because the second stage's gain multiplies it. That coupling lies inside M14 and M17, between each gate and the contact beside it. detect_n is fast enough from its 1.8 V pull-down that its wiring does not show.
+
+## The vsp line
+
+Under uniform light all 16 second stages trip together, and vsp, the node of load_bias's 40-unit current source, could not supply them (doc/failures.rst 1.20). The record below continues the numbering of the request-delay attempts; figures are on the extracted pixel of the compact layout.
+
+| No. | Change | Figure | Run |
+|---|---|---|---|
+| 48 | vsp driven by an lvt source follower whose level diode sits in series with the replica second stages, and 3.2 pF on vsp so that one pixel's switching does not step the others' out1 (doc/failures.rst 1.22) | request_delay 30.14 / 38.39 / 24.91 us at tt / slow / fast; column 0 faults at every corner, T_int error 6.03 / 9.27 / 8.64% | the CI run of `.ci/run` on commit dce7968 |

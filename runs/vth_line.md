@@ -43,3 +43,5 @@ The other rows that the buffer bears on were run on commit e07884d. The figures 
 | function_typ and function | 0 faults at tt | `signoff sim signoff/dome_spike.toml column --corner tt` |
 | tint_accuracy (at most 10%) | 14.87% at tt, 15.13% in the CI run with the first buffer | as above |
 | request_delay (at most 20 us) | 56.90 us at tt, 56.94 us in the CI run with the first buffer | `signoff sim signoff/dome_spike.toml delay --corner tt` |
+
+The CI run of `.ci/run` on commit dce7968, with the buffer of attempt 5, the compact comparator layout and vsp driven by a follower with 3.2 pF, gave 0.454% at tt, 1.510% at slow and 1.520% at fast. The rise at fast, against 0.221% for the buffer alone, has not been traced.
