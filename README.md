@@ -26,23 +26,23 @@ The comparator in each pixel is an nfet_01v8_lvt pair (16 um2 a side) on a 0.2 n
 
 ## 2. Results
 
-The table below is spec/table.md of a run of `.ci/run` on commit b91a3ae, in a clean clone with an empty HOME, which took 48 minutes on 8 cores. In the column benches the pixel is the C-only extraction of layout/pixel.tcl, and every other block is its schematic; signoff words each status of this configuration (of kind models) "on the schematic". The run ended SIGNOFF FAIL on two items that have been mended since: the comparator_noise row at fast had no entry in signoff/pending, and the planted harvest fault patched only the schematic, while the benches simulate the drawn pixel. The fault now patches the schematic and the layout together, and `signoff run signoff/dome_spike.toml --only faults` on commit ea74260 gave an efficiency of -1.9e5% at slow with it, so the harvest row catches it. Every other row that the run missed stands in signoff/pending with its reason.
+The table below is spec/table.md of a run of `.ci/run` on commit dce7968, in a clean clone with an empty HOME, which took 31 minutes on 8 cores and ended with exit status 0 (dome_spike SIGNOFF OPEN, pixel SIGNOFF PASS). In the column benches the pixel is the C-only extraction of layout/pixel.tcl, and every other block is its schematic; signoff words each status of this configuration (of kind models) "on the schematic". Every row that the run missed stands in signoff/pending with its reason. The FPN row has no figure because 4 of its 30 runs found no operating point; the 26 others gave 2.82 to 4.97% at tt, 4.21 to 22.91% at slow and 4.52 to 8.70% at fast (runs/fpn.md, attempt 6).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Column function at typical, 50 pA to 5 nA (transistors) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Column function at every corner, 50 pA to 5 nA (transistors) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Worst T_int error against C_int(VDD - V_th)/I_ph, 50 to 500 pA (transistors) | at most 10 | 23.063 | % | slow | 10.526 | 23.063 | missed on the schematic |
+| Worst T_int error against C_int(VDD - V_th)/I_ph, 50 to 500 pA (transistors) | at most 10 | 9.2697 | % | slow | 6.0341 | 9.2697 | met on the schematic |
 | Untrimmed FPN at a uniform 500 pA, sigma over 16 pixels / mean T_int (transistors, mismatch) | at most 4 |  | % |  |  |  | not measured |
 | Stretch: untrimmed FPN of 2% (transistors, mismatch) | at most 2 |  | % |  |  |  | not measured (stretch) |
-| Coarsest V_th tap step over the 16 trim codes, as a share of VDD - V_th (transistors, mismatch) | at most 4 | 3.1231 | % | slow sample 1 | 2.7395 | 3.1231 | met on the schematic |
-| Worst phase margin of every feedback loop, at its real load (transistors) | at least 60 | 62.304 | deg | fast | 62.304 | 78.8 | met on the schematic |
-| Comparator output noise 1 Hz to 10 MHz over DC gain, an estimate from .noise (schematic) | at most 2 |  | mV |  |  |  | not measured |
-| Threshold crossing to the 1.8 V row request edge at 1 nA (transistors) | at most 20 | 80.752 | us | slow | 48.275 | 80.752 | missed on the schematic |
+| Coarsest V_th tap step over the 16 trim codes, as a share of VDD - V_th (transistors, mismatch) | at most 4 | 3.123 | % | slow sample 1 | 2.7395 | 3.123 | met on the schematic |
+| Worst phase margin of every feedback loop, at its real load (transistors) | at least 60 | 61.34 | deg | fast | 61.34 | 78.019 | met on the schematic |
+| Comparator output noise 1 Hz to 10 MHz over DC gain, an estimate from .noise (schematic) | at most 2 | 0.51879 | mV | fast | 0.35464 | 0.51879 | met on the schematic |
+| Threshold crossing to the 1.8 V row request edge at 1 nA (transistors) | at most 20 | 38.389 | us | slow | 24.905 | 38.389 | missed on the schematic |
 | Share of a locked pixel's 1 nA photocurrent delivered into V_EH at 0.15 V (transistors) | at least 90 | 97.761 | % | fast | 97.761 | 99.998 | met on the schematic |
 | Reference pixel T_int at 500 pA after trim, against the target count (transistors and controller) | at most 4 |  | % |  |  |  | not measured |
 | Reference pixel T_int error before trim, reported (transistors and controller) | no limit |  | % |  |  |  | not measured (stretch) |
-| Pixel-supply power, all 16 pixels sensing, 0.45 V (transistors) | at most 4 | 2.8653 | nW | tt | 2.8653 | 2.8653 | met on the schematic |
+| Pixel-supply power, all 16 pixels sensing, 0.45 V (transistors) | at most 4 | 2.9282 | nW | tt | 2.9282 | 2.9282 | met on the schematic |
 | Real-number model against the transistors, T_int at 500 pA | at most 3 |  | % |  |  |  | not measured |
 | Stretch: pixels fire in photocurrent order from 5 pA to 5 nA (model) | at most 0 |  |  |  |  |  | not measured (stretch) |
 | Failures of the self-checking logic bench around the column model | at most 0 |  |  |  |  |  | not measured |
@@ -51,8 +51,8 @@ The table below is spec/table.md of a run of `.ci/run` on commit b91a3ae, in a c
 | Worst setup or hold slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst setup or hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Pixels firing at 5.79 ms (50 pA, 0.55 V, code 15) and at 40 ms (5 pA) are reported before the frame time-out | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Ladder and V_th line settled after a supply ramp from zero, within the controller's power-up hold of 1048576 cycles at 1 MHz | at most 1048576 | 2.6172e+05 | us | slow | 688 | 2.6172e+05 | met on the schematic |
-| V_th line error 40 us after reset release, where a 5 nA pixel crosses, as a share of VDD - V_tap, all 16 pixels resetting (transistors) | at most 0.5 | 5.1714 | % | slow | 1.5102 | 5.1714 | missed on the schematic |
+| Ladder and V_th line settled after a supply ramp from zero, within the controller's power-up hold of 1048576 cycles at 1 MHz | at most 1048576 | 2.6285e+05 | us | slow | 295.55 | 2.6285e+05 | met on the schematic |
+| V_th line error 40 us after reset release, where a 5 nA pixel crosses, as a share of VDD - V_tap, all 16 pixels resetting (transistors) | at most 0.5 | 1.5202 | % | fast | 0.45441 | 1.5202 | missed on the schematic |
 | Outputs known and harvesting during and after rst_n, whatever fuse_code holds | at most 0 | 0 |  | tt | 0 | 0 | met |
 | A row line that stays pulled low after its lock is served once and flagged | at most 0 | 0 |  | tt | 0 | 0 | met |
 | A row whose column request never comes is locked and flagged | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -62,24 +62,24 @@ The table below is spec/table.md of a run of `.ci/run` on commit b91a3ae, in a c
 | One long start pulse gives one frame | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Every event_time lies 0 to 1 cycle after its row's firing cycle | at most 0 | 0 |  | tt | 0 | 0 | met |
 
-The drawn pixel's own configuration, signoff/pixel.toml, ended SIGNOFF PASS in the same run: no DRC error in either deck, LVS matched, 3066 um2, a leakage off V_n of 0.66 to 2.44 pA over the three corners on the extraction, and its planted layout fault caught by LVS.
+The drawn pixel's own configuration, signoff/pixel.toml, ended SIGNOFF PASS in the same run: no DRC error in either deck, LVS matched, 2228.5 um2, a leakage off V_n of 0.42, 0.64 and 2.45 pA at tt, slow and fast on the extraction, and its planted layout fault caught by LVS.
 
-The following table sets the rows that the drawn pixel moves beside the schematic's. The schematic figures come from `signoff sim signoff/dome_spike.toml BENCH --corner C` on commit 3f848b5, before the layout key was set; the extracted figures come from the CI run above.
+The following table sets the rows that the drawn pixel moves beside the schematic's. The schematic figures come from `signoff sim signoff/dome_spike.toml BENCH --corner C` on commit 3f848b5, before the layout key was set and before vsp got its follower; the extracted figures come from the CI run above.
 
 | Row | Schematic, tt / slow / fast | Extracted, tt / slow / fast |
 |---|---|---|
-| request_delay (at most 20 us) | 27.08 / 34.13 / 21.24 | 56.94 / 80.75 / 48.28 |
-| comparator_noise (at most 2 mV) | 0.329 / 0.403 / 0.414 | 0.333 / 0.210 / no balance point |
+| request_delay (at most 20 us) | 27.08 / 34.13 / 21.24 | 30.14 / 38.39 / 24.91 |
+| comparator_noise (at most 2 mV) | 0.329 / 0.403 / 0.414 | 0.355 / 0.488 / 0.519 |
 | harvest (at least 90%) | 99.95 / 99.998 / 97.76 | 99.95 / 99.998 / 97.76 |
-| stability (at least 60 deg) | 64.3 / 78.8 / 62.3 | 64.3 / 78.8 / 62.3 |
-| power at tt (at most 4 nW) | 2.86 | 2.87 |
-| vth_line (at most 0.5%) | 0.52 at tt | 1.51 / 5.17 / 2.33 |
+| stability (at least 60 deg) | 64.3 / 78.8 / 62.3 | 62.8 / 78.0 / 61.3 |
+| power at tt (at most 4 nW) | 2.86 | 2.93 |
+| vth_line (at most 0.5%) | 0.52 at tt | 0.454 / 1.510 / 1.520 |
 | function (faults) | not run | 0 / 0 / 0 |
-| tint_accuracy (at most 10%) | not run | 15.13 / 23.06 / 10.53 |
+| tint_accuracy (at most 10%) | not run | 6.03 / 9.27 / 8.64 |
 
 The comparator's offset is 4.37 mV (one sigma over 10 samples at tt, schematic, `signoff sim ... comparator_noise --corner tt --samples 10`). Schematic column runs of this comparator were started with `--schematic` and ran past their 30-minute limit on a loaded machine, so the column rows have no schematic figure here.
 
-The comparator now fires at every corner, where the first circuit's was dead at fast. On the schematic it meets noise, harvest and stability at tt, slow and fast; on the extraction the noise bench finds no balance point at fast. It misses the request delay, which sets the T_int error, and in that run the drawn pixel's wiring on out1, out2 and detect_n (10 to 18 fF) doubled the delay. With the comparator since drawn as one group, that wiring is 2.7 to 3.6 fF in 2229 um2, and the request takes 34.96 us at tt and 46.36 us at slow on the extraction (`signoff sim signoff/dome_spike.toml delay` on commit 1770c48). Under a uniform 500 pA, where all 16 comparators balance at once, no pixel fires in 29 of the 30 samples, so the FPN row has no figure. doc/failures.rst keeps these with what is known of their causes, runs/ records the attempts, and doc/crossings.rst the crossed corners. The frame below is the column run at tt from the CI run: the bright pixels fire well after their node crosses V_tap.
+The column now meets its function and T_int accuracy at tt, slow and fast on the extraction, with noise, harvest, stability, power and the ladder rows. Three rows are missed. The request takes 24.9 to 38.4 us against 20 us, set by the first stage, whose out1 must travel from its clamp to the second stage's trip; the comparator is drawn as one group, which keeps out1, out2 and detect_n at 2.7 to 3.6 fF of wiring in 2229 um2. Under a uniform 500 pA every pixel fires since vsp got its follower, but FPN is 2.8 to 5.0% at tt and higher at slow and fast, where single pixels fire far too early in some mismatch samples. The V_th line error meets its 0.5% at tt only. doc/failures.rst keeps these with what is known of their causes, runs/ records the attempts, and doc/crossings.rst the crossed corners. The frame below is the column run at tt of the CI run, drawn by doc/plot_frame.py from its frame.txt: each pixel fires at its node's crossing of V_tap.
 
 ![One frame at tt](doc/column_frame_tt.png)
 
