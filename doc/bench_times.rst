@@ -15,82 +15,62 @@ it is a wall time under load.
 2. Time of each bench
 =====================
 
-The following table gives the time of one run of each bench, the number of
-runs that sign-off makes, and their sum.
+The following table gives the time of each bench in the CI run of
+``.ci/run`` on commit dce7968: the number of runs, the longest run and
+their sum. These are wall times of single runs (from each run folder's
+deck and log), with up to eight runs at once on 8 cores, where one run
+took about its own CPU time.
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 34 14 10 14
+   :widths: 22 10 18 14
 
    * - Bench
-     - Source of the figure
-     - One run
      - Runs
+     - Longest run
      - Sum
    * - uniform
-     - plain copy of sample 1 at tt, first circuit, final rig options
-     - 389 s
      - 30
-     - 195 min
+     - 483 s
+     - 157 min
    * - column
-     - ``signoff sim column --corner tt``, first circuit, final rig
-     - 528 s
      - 3
-     - 26 min
-   * - delay
-     - ``signoff sim delay``, load_bias comparator, shared load
-     - 139 to 141 s
-     - 3
-     - 7 min
-   * - power
-     - ``signoff sim power --corner tt``, load_bias comparator, shared load
-     - 118 s
-     - 3
-     - 6 min
+     - 818 s (slow)
+     - 38 min
    * - ladder
-     - ``signoff sim ladder``, 10 samples each at tt, slow and fast
-     - 14 to 24 s
-     - 30
+     - 33
+     - 44 s
+     - 14 min
+   * - delay
+     - 3
+     - 215 s
      - 10 min
+   * - power
+     - 3
+     - 152 s
+     - 8 min
    * - harvest
-     - ``signoff sim harvest``, load_bias comparator, shared load
-     - 23 to 66 s
      - 3
+     - 36 s
      - 2 min
-   * - comparator_noise
-     - plain copies of ``signoff sim comparator_noise`` at tt and slow,
-       commit 2741945, extracted pixel
-     - 9.5 to 11.4 s
-     - 3
-     - 0.6 min
-   * - stability
-     - ``signoff sim``, load_bias comparator
-     - 4 to 8 s
-     - 3
+   * - comparator_noise, stability
+     - 6
+     - 10 s
+     - 1 min
+   * - frame_timeout (Icarus), planted faults
+     - 2
+     - 35 s
+     - 1 min
+   * - pixel.toml: DRC, LVS, extraction, pixel_leakage, its fault
+     - 1
+     - 23 s
      - 0.4 min
-   * - frame_timeout
-     - ``signoff sim frame_timeout`` (Icarus)
-     - 18 s
-     - 1
-     - 0.3 min
-   * - pixel_leakage, DRC, LVS, extraction
-     - ``signoff run signoff/pixel.toml``
-     - 20 s
-     - 1
-     - 0.5 min
-   * - planted faults
-     - harvest at three corners, LVS of the layout fault
-     - 
-     - 
-     - 2 min
 
-The sum is about 250 minutes of one thread, 25% over the budget, and the
-uniform bench alone takes 195 minutes of it. Its 389 s per sample split
-into about 100 s of netlist parsing (the kit's model header and some 1,800
-instances, 410 of them in kit buffers), 33 s for the operating point and
-about 250 s of transient, most of it in the readout, where each controller
-output edge costs 20 to 60 time points. No single run exceeds 15 minutes
-when it runs alone.
+The sum is about 231 minutes, 15% over the 200-minute budget, and the 30
+uniform samples take 157 minutes of it. The ngspice processes of the run
+used 13,724 s of user time (229 minutes) in all. A plain ngspice copy of
+the column at slow, run with two other simulations on the machine, took
+770 s of user time; no run passes 15 minutes.
 
 3. Steps taken
 ==============
@@ -124,14 +104,15 @@ analysis time is spent loading the device models (ngspice rusage).
 4. The CI run
 =============
 
-The run of ``.ci/run`` on commit b91a3ae, in a clean clone with an empty
-HOME on 8 cores, took 2,900 s of wall time (48 minutes) and 16,724 s of
-user time (279 minutes) over all its processes, with up to eight
-simulations at once and, for its first 25 minutes, three more runs of
-other work on the same machine. The spec check of signoff/dome_spike.toml
-took 2,815 s of wall time. Under that load the column runs took about
-10 minutes each, and the uniform samples 10 to 20 minutes; one uniform
-sample at fast reached its 20-minute limit and gave no value. The CI time
-is over its 30-minute aim, the sum of one-thread times is over its
-200 minutes, and one run passed 15 minutes under load: the uniform bench
-must get cheaper, by fewer time points in the readout, before these hold.
+The run of ``.ci/run`` on commit dce7968, in a clean clone with an empty
+HOME on 8 cores, took 1,865 s of wall time (31 minutes) and 13,724 s of
+user time (229 minutes) over all its processes, with no other work on the
+machine. The spec check of signoff/dome_spike.toml took 1,782 s. The CI
+time is 1 minute over its 30-minute aim and the sum of one-thread times
+is over its 200 minutes. Four of the uniform samples found no operating
+point and ended early, so a run in which all of them converge takes
+longer still. The uniform bench must get cheaper before these hold: its
+operating point (50 to 100 s a sample), the millisecond before the frame,
+in which the threshold line recovers from the power-up lock and the code
+step (about 50 s), and the frame itself, whose time points the 1 MHz
+clock sets.
