@@ -114,5 +114,4 @@ point and ended early, so a run in which all of them converge takes
 longer still. The uniform bench must get cheaper before these hold: its
 operating point (50 to 100 s a sample), the millisecond before the frame,
 in which the threshold line recovers from the power-up lock and the code
-step (about 50 s), and the frame itself, whose time points the 1 MHz
-clock sets.
+step (about 50 s), and the frame itself (about 190 s at tt).
