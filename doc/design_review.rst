@@ -154,15 +154,17 @@ measured again from its raw waveforms. The table below lists the findings.
      - serious
      - First-stage travel cut by a clamp on out1, a biased second stage
        whose trip comes from load_bias, a stronger detect pull-down.
-     - request_delay, open: 34.13 us at slow on the schematic, 80.75 us on
-       the extracted pixel (runs/pixel_comparator.md)
+     - request_delay, open: 34.13 us at slow on the schematic, 38.39 us on
+       the extracted pixel (CI run of commit dce7968,
+       runs/pixel_comparator.md)
    * - 14
      - Offset. sigma(V_os) of 10.8 mV, 94% of it from the 2 um2 mirror.
      - serious
      - 50 um2 load on a quiet gate line, 20 um2 tail, 16 um2 per pair
        device.
      - comparator_noise with 10 samples at tt: 4.37 mV (schematic); fpn
-       open for another cause (doc/failures.rst 1.20)
+       open: 2.82 to 4.97% at tt, higher at slow and fast, with single
+       pixels firing early (doc/failures.rst 1.21)
    * - 15
      - Reset crowbar of 0.78 uA per pixel at fast through the mirror-gate
        clamp, unseen by any bench.
@@ -178,8 +180,9 @@ measured again from its raw waveforms. The table below lists the findings.
      - serious
      - Line error at a 5 nA crossing measured with all 16 pixels resetting
        and locking, held to 0.5% of the swing.
-     - row vth_line, open: 1.51, 5.17 and 2.33% at tt, slow and fast on
-       the extracted pixel (CI run of commit b91a3ae)
+     - row vth_line, open: 0.454, 1.510 and 1.520% at tt, slow and fast on
+       the extracted pixel with the buffer's cross-coupled loads (CI run of
+       commit dce7968)
    * - 17
      - Release read during precharge. The synchroniser is two flops deep
        and precharge lasts two cycles, so a row still pulled low is
@@ -222,9 +225,10 @@ measured again from its raw waveforms. The table below lists the findings.
        80% of it in the 30 uniform samples.
      - serious
      - xtrtol back to 7, gmin 1e-15 and abstol 1e-13 in the column rig,
-       which halves the time points.
-     - doc/bench_times.rst: about 250 min of one thread and 48 min of CI,
-       over budget, open
+       which halves the time points; the uniform bench stops at the last
+       firing; gmin stepping from 1 uS.
+     - doc/bench_times.rst: about 231 min of one thread and 31 min of CI
+       (commit dce7968), over budget, open
 
 5. Review of the revised plan
 =============================
