@@ -13,7 +13,8 @@ every bench and corner and leaves each run in
 ``build/crossings/NAME/BENCH``. Every figure below comes from the schematic
 of the load_bias comparator (commit 3f848b5 and the hold of 2^20 cycles),
 with no mismatch, from ``make -k -j3 crossings`` in a clean clone, except
-the comparator noise of section 5, which comes from the present noise bench.
+the comparator noise of section 5, which comes from the present noise bench,
+and section 6, which repeats every run on the final design.
 
 1. Corners
 ==========
@@ -342,11 +343,97 @@ vdd_pix and out2 is held under 0.3 uV, so no balance point could be
 bracketed. The bench now starts gmin stepping at 1 uS, which the latch's
 gates outdrive (dome-spike design failures, item 4.8).
 
-6. Runs
+6. Final design
+===============
+
+After the sections above, vsp was given a source follower and 3.2 pF, the
+V_th buffer cross-coupled loads, and the noise bench its nodeset. The whole
+set was run again on commit dce7968, on the schematic as before, with
+``make -k -j6 crossings`` in the clean clone of that commit's CI run. The
+table below gives every row at every crossed corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 14
+
+   * - Corner
+     - ladder_step
+     - settle_us
+     - stability
+     - request_delay
+     - harvest
+     - noise_mv
+   * - ss_cold_high
+     - 2.855%
+     - 238,689
+     - 67.6 deg
+     - 23.49 us
+     - 99.998%
+     - 0.291
+   * - ff_hot_low
+     - 2.857%
+     - 306
+     - 83.0 deg
+     - -4.78 us
+     - 97.76%
+     - 0.521
+   * - fs_hot_high
+     - 2.857%
+     - 478
+     - 90.8 deg
+     - 12.31 us
+     - 97.84%
+     - 1.045
+   * - fs_hot_low
+     - 2.857%
+     - 572
+     - 75.5 deg
+     - 20.49 us
+     - 97.84%
+     - 0.560
+   * - sf_cold_low
+     - 2.853%
+     - 890,861
+     - no figure
+     - 36.08 us
+     - 99.995%
+     - 0.280
+   * - tt_rc_high
+     - 2.857%
+     - 1,288
+     - 65.2 deg
+     - 19.14 us
+     - 99.95%
+     - 0.411
+   * - tt_rc_low
+     - 2.857%
+     - 1,286
+     - 60.1 deg
+     - 19.02 us
+     - 99.95%
+     - 0.410
+
+The ladder, harvest and noise rows are met at every crossed corner, and
+settle_us stays within the hold of 1,048,576 us. Three cases fail. At
+ff_hot_low the row request comes 4.8 us before the crossing, so the pixel
+fires early there. At sf_cold_low load_bias still has no unity-gain
+crossing, since its load cannot carry the replica's half tail with vbp at
+ground, and the request takes 36.1 us. The request delay misses 20 us at
+ss_cold_high, fs_hot_low and sf_cold_low as it does at the sign-off
+corners. Both failing cases stand in signoff/pending (crossing_ff_hot_low,
+crossing_sf_cold_low). At ff_hot_low, fs_hot_high and fs_hot_low the
+ladder runs printed settle_us but signoff held the settle_hold row as not
+measured, taking a few hundred microseconds against a million for a
+missing unit prefix; the crossings configuration now lists settle_us as
+printed, and the figures in the table are those that the runs printed.
+
+7. Runs
 =======
 
 Each figure above names its run by corner and bench:
 ``signoff sim crossings/crossings.toml BENCH --corner NAME --samples 0``,
 from ``make -k -j3 crossings``. The first circuit's 35 runs took 747 s of
-one thread in all; the runs above shared the machine with a CI run and
-were not timed. Each comparator_noise run of section 5 took 8 to 12 s.
+one thread in all; the runs of sections 2 to 4 shared the machine with a
+CI run and were not timed. Each comparator_noise run of section 5 took 8 to
+12 s. The 35 runs of section 6 took 7.5 minutes of wall time with six at
+once.
