@@ -172,7 +172,8 @@ measured again from its raw waveforms. The table below lists the findings.
      - No DC path from vdd_pix during reset: the load is cut by a series
        switch and out1 is lifted to the supply.
      - power bench: 0.82 nA per pixel in reset at tt, 0.96 nA at fast
-       (CI run of commit b91a3ae)
+       (CI run of commit b91a3ae); -0.03 nA at tt and 0.11 nA at fast above
+       the idle current (CI run of commit dce7968)
    * - 16
      - Threshold line kicked at reset. At tt the pixels above 1.5 nA fire
        2.3 to 3.5 us before their node crosses the tap, and at fast one
@@ -259,7 +260,7 @@ lists the findings.
      - serious
      - Dominant pole on the OTA output (2.45 pF), vbp driven by a source
        follower and never decoupled.
-     - stability: 62.3 degrees worst, at fast (CI run of commit b91a3ae)
+     - stability: 61.3 degrees worst, at fast (CI run of commit dce7968)
    * - 24
      - The delay formula assumed a mirror. With a fixed half-tail load
        only half the differential current reaches out1.
