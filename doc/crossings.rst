@@ -415,8 +415,10 @@ table below gives every row at every crossed corner.
 
 The ladder, harvest and noise rows are met at every crossed corner, and
 settle_us stays within the hold of 1,048,576 us. Three cases fail. At
-ff_hot_low the row request comes 4.8 us before the crossing, so the pixel
-fires early there. At sf_cold_low load_bias still has no unity-gain
+ff_hot_low the delay bench prints -4.8 us: the pixel trips with its node
+about 1 mV above V_th, and its firing kicks the bench's V_th line down by
+10 mV, which moves the measured crossing later (dome-spike design
+failures, item 1.23). At sf_cold_low load_bias still has no unity-gain
 crossing, since its load cannot carry the replica's half tail with vbp at
 ground, and the request takes 36.1 us. The request delay misses 20 us at
 ss_cold_high, fs_hot_low and sf_cold_low as it does at the sign-off

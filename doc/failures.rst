@@ -232,6 +232,21 @@ kept outside the project.
     a plain ngspice copy of the slow run with vsp, vbn, vcl, vth and both
     pixels' out1 and out2 saved.
 
+1.23 Early trip at ff, 70 C and 0.40 V (open)
+    At the crossed corner ff_hot_low the delay bench printed -4.8 us. Its
+    pixel trips while V_n is still about 1 mV above V_th: out1 leaves its
+    clamp level of 0.27 V as V_n comes within 40 mV, the second stage
+    starts to conduct about 15 mV above V_th, and regeneration takes over
+    at out1 = 0.21 V, about 1 us before the crossing. The firing then
+    kicks the bench's V_th line down by 10 mV, which moves the measured
+    crossing to 4.8 us after the request. The early trip is small, but the
+    clamp sits 80 mV above the replica's trip level there (0.27 against
+    0.19 V), so the request delay at this corner depends on how soon the
+    pair starts to steer, and the bench's crossing time is not reliable
+    when the line is kicked before it. Open. Run: a plain ngspice copy of
+    signoff sim crossings/crossings.toml delay at ff_hot_low, commit
+    dce7968, with out1, out2, vsp, vcl, vbp and the replica saved.
+
 2. Request line and level shifter
 =================================
 
