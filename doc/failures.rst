@@ -236,7 +236,7 @@ kept outside the project.
     At the crossed corner ff_hot_low the delay bench printed -4.8 us. Its
     pixel trips while V_n is still about 1 mV above V_th: out1 leaves its
     clamp level of 0.27 V as V_n comes within 40 mV, the second stage
-    starts to conduct about 15 mV above V_th, and regeneration takes over
+    starts to conduct about 13 mV above V_th, and regeneration takes over
     at out1 = 0.21 V, about 1 us before the crossing. The firing then
     kicks the bench's V_th line down by 10 mV, which moves the measured
     crossing to 4.8 us after the request. The early trip is small, but the
