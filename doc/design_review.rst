@@ -228,8 +228,9 @@ measured again from its raw waveforms. The table below lists the findings.
      - xtrtol back to 7, gmin 1e-15 and abstol 1e-13 in the column rig,
        which halves the time points; the uniform bench stops at the last
        firing; gmin stepping from 1 uS.
-     - doc/bench_times.rst: about 231 min of one thread and 31 min of CI
-       (commit dce7968), over budget, open
+     - doc/bench_times.rst: about 175 min of one thread and 25 min of CI
+       in the final run (commit e6c9e11), 231 and 31 min in the run before,
+       so the margin is thin
 
 5. Review of the revised plan
 =============================

@@ -26,7 +26,7 @@ The comparator in each pixel is an nfet_01v8_lvt pair (16 um2 a side) on a 0.2 n
 
 ## 2. Results
 
-The table below is spec/table.md of a run of `.ci/run` on commit dce7968, in a clean clone with an empty HOME, which took 31 minutes on 8 cores and ended with exit status 0 (dome_spike SIGNOFF OPEN, pixel SIGNOFF PASS). In the column benches the pixel is the C-only extraction of layout/pixel.tcl, and every other block is its schematic; signoff words each status of this configuration (of kind models) "on the schematic". Every row that the run missed stands in signoff/pending with its reason. The FPN row has no figure because 4 of its 30 runs found no operating point; the 26 others gave 2.82 to 4.97% at tt, 4.21 to 22.91% at slow and 4.52 to 8.70% at fast (runs/fpn.md, attempt 6).
+The table below is spec/table.md of a run of `.ci/run` on commit dce7968, in a clean clone with an empty HOME, which took 31 minutes on 8 cores and ended with exit status 0 (dome_spike SIGNOFF OPEN, pixel SIGNOFF PASS). The final run, on commit e6c9e11, which changed only documents and pending reasons, gave the same table in 25 minutes. In the column benches the pixel is the C-only extraction of layout/pixel.tcl, and every other block is its schematic; signoff words each status of this configuration (of kind models) "on the schematic". Every row that the run missed stands in signoff/pending with its reason. The FPN row has no figure because 4 of its 30 runs found no operating point; the 26 others gave 2.82 to 4.97% at tt, 4.21 to 22.91% at slow and 4.52 to 8.70% at fast (runs/fpn.md, attempt 6).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
