@@ -66,6 +66,38 @@ took about its own CPU time.
      - 23 s
      - 0.4 min
 
+The benches that run once a corner took the following times in the same
+run, and the uniform samples the sums given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 14 14
+
+   * - Bench
+     - tt
+     - slow
+     - fast
+   * - column
+     - 634 s
+     - 649 s
+     - 612 s
+   * - uniform, 10 samples
+     - 2,768 s (longest 362 s)
+     - 2,431 s (397 s)
+     - 2,142 s (335 s)
+   * - power
+     - 121 s
+     - 128 s
+     - 128 s
+   * - delay
+     - 99 s
+     - 101 s
+     - 96 s
+   * - harvest
+     - 16 s
+     - 17 s
+     - 17 s
+
 The sum is about 175 minutes, within the 200-minute budget, and the 30
 uniform samples take 122 minutes of it. The processes of the run used
 10,436 s of user time (174 minutes) in all, and no run passed 15 minutes.
@@ -99,8 +131,9 @@ the line and others close to their crossing fire with it, so single firing
 times move by up to 8 us with any change of the time points (plain ngspice
 copies of the run). The operating point took 7,195 Newton iterations in
 tt sample 1 and failed in others. Dynamic gmin stepping from 1 uS with up
-to 1,000 iterations a step converges in every sample tried, in 3,300 to
-7,600 iterations, 50 to 100 s (doc/failures.rst 1.18). Of a 400 s uniform
+to 1,000 iterations a step converged in the six samples tried on commit
+48600b4, in 3,300 to 7,600 iterations, 50 to 100 s, though 4 of the 30
+samples of the final design still find none (doc/failures.rst 1.18). Of a 400 s uniform
 sample at tt, about 120 s were the operating point, 90 s the first
 millisecond before the frame and 190 s the frame itself, and 80% of the
 analysis time is spent loading the device models (ngspice rusage).

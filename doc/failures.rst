@@ -143,21 +143,24 @@ kept outside the project.
     50 x 50 um, which gives 64.3, 78.8 and 62.3 degrees at tt, slow and
     fast. Run: signoff sim stability at tt, slow and fast.
 
-1.18 Operating point lost under mismatch
+1.18 Operating point lost under mismatch (open)
     With load_bias in the column, some mismatch samples of the uniform
     bench found no operating point: dynamic gmin stepping from its default
     1 mS failed, then true gmin stepping and source stepping (KLU reported
     a singular matrix at out2), and ngspice fell back to a transient start,
     which voids the run (item 1.8), or stepped for over 20 minutes at
     slow. Dynamic gmin stepping from 1 uS (gminfactor 1e4) with up to 1000
-    iterations a step (itl1) converged in every sample tried (tt samples 1
-    to 3, slow samples 1 to 3), in 3,300 to 7,600 iterations or 50 to
-    100 s, against 7,195 iterations for tt sample 1 before. The column rig
-    now sets both. A shunt of 1 fS on every node, gminfactor 1e5, and the
-    lock lines held at the controller's reset state during the operating
-    point did not help. Runs: operating-point copies of signoff sim
-    uniform at tt and slow, samples 1 to 3, with ngspice's iteration
-    counts (rusage).
+    iterations a step (itl1) converged in the six samples tried on commit
+    48600b4 (tt and slow, samples 1 to 3), in 3,300 to 7,600 iterations or
+    50 to 100 s, against 7,195 iterations for tt sample 1 before, and the
+    column rig now sets both. A shunt of 1 fS on every node, gminfactor
+    1e5, and the lock lines held at the controller's reset state during
+    the operating point did not help. With vsp decoupled and the new
+    threshold buffer, 4 of the 30 samples of the CI run still found none
+    (slow samples 2 and 7, fast samples 2 and 3), so the FPN row has no
+    figure. Open. Runs: operating-point copies of signoff sim uniform at tt
+    and slow, samples 1 to 3, with ngspice's iteration counts (rusage); the
+    CI runs of commits dce7968 and e6c9e11.
 
 1.19 Wiring of the drawn pixel on the comparator's nodes (open)
     The first drawings routed every net on metal2 tracks out to spines in
@@ -475,3 +478,13 @@ kept outside the project.
     samples, on commit 2741945; the earlier bench at fast, with and
     without --schematic, on commit fdfc668, and plain ngspice copies of
     both.
+
+4.9 Uniform bench stopped at its first time point
+    The first cut of the stop at the last firing ended every run at time
+    zero or could not find its node. The stop condition reads a node that
+    the explicit save list did not hold, so it was saved alongside; and
+    the peak holders took the request lines' levels at the operating
+    point, where the lines can sit high before the controller runs, so
+    every holder read as fired at once. Each holder's input is now held at
+    zero until the start pulse ends. Run: signoff sim uniform at tt without
+    mismatch.

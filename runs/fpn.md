@@ -1,6 +1,6 @@
 # Untrimmed FPN: attempts
 
-Row fpn: sigma of T_int over the 16 pixels at a uniform 500 pA, over mean T_int, at most 4%, 10 mismatch samples at tt, slow and fast. Figures are from the schematic.
+Row fpn: sigma of T_int over the 16 pixels at a uniform 500 pA, over mean T_int, at most 4%, 10 mismatch samples at tt, slow and fast. Attempts 1 to 3 are from the schematic; from attempt 4 on, the column benches simulate the C-only extraction of the drawn pixel with every other block on its schematic.
 
 | No. | Design | Figure | Run |
 |---|---|---|---|
