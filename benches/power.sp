@@ -23,7 +23,7 @@
 *---------------------------------------------------------------- Control
 .control
 set num_threads=1
-save v(reset) v(vdd_pix) i(vpix) v(vth) v(xcol.tap)
+save v(reset) v(vdd_pix) i(vpix) i(vperiph) v(vth) v(xcol.tap)
 tran 0.5u 2.3m 0 1u
 meas tran t_reset when v(reset)=$&half_periph rise=1
 meas tran t_frame when v(reset)=$&half_periph fall=1
@@ -35,6 +35,12 @@ meas tran i_pix avg i(vpix) from=$&t_from to=$&t_to
 meas tran v_pix avg v(vdd_pix) from=$&t_from to=$&t_to
 let pixel_supply_nw = -i_pix * v_pix * 1e9
 let idle_pix_na = -i_pix * 1e9
+
+* idle peripheral current, for the datasheet
+* All of vdd_periph: load_bias, the pixels' latches and drivers, the level
+* shifters and the bench's kit buffers around the controller.
+meas tran i_periph avg i(vperiph) from=$&t_from to=$&t_to
+let idle_periph_na = -i_periph * 1e9
 
 * charge per reset, each pixel
 * Taken over the reset pulse, less the idle current. Every integrating node
@@ -61,7 +67,7 @@ let vth_error_pct = 100 * abs(vth_cross - vth_settled) / (v_pix - v_tap)
 let vth_error_mv = 1000 * (vth_cross - vth_settled)
 let vth_late_mv = 1000 * (vth_settled - v_tap)
 
-print pixel_supply_nw idle_pix_na
+print pixel_supply_nw idle_pix_na idle_periph_na
 print reset_charge_pc reset_current_na
 print vth_error_pct vth_error_mv vth_late_mv
 .endc
