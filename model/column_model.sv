@@ -27,25 +27,27 @@ module column_model #(parameter string PARAM_FILE = "") (
     localparam int MAX_POINTS = 8;
 
     // ---------------------------------------------------------------- parameters
-    // Defaults are the tt figures of the model bench, from
-    // `signoff sim signoff/dome_spike.toml model --corner tt` on the drawn
-    // pixel. Voltages in V, C_int in F, currents in A, slopes in V/s and
-    // delays in s; PARAM_FILE overrides every one of them.
+    // Defaults are the tt fit of the model bench, from the run
+    // `signoff sim signoff/dome_spike.toml model --corner tt` of commit
+    // 295d50f on the drawn pixel. Voltages in V, C_int in F, currents in A,
+    // slopes in V/s and delays in s. PARAM_FILE overrides every one of them.
     real vdd_pix      = 0.45;
-    real c_int        = 1.0e-12;
-    real leakage      = 0.0;       // off V_n while sensing, adds to the photocurrent
-    real row_delay    = 1.0e-6;    // row line starting to fall to req_row
-    real col_delay    = 1.0e-6;    // ack_row to req_col
+    real c_int        = 1.0931e-12;
+    real leakage      = 7.31352e-14;   // off V_n while sensing, adds to the photocurrent
+    real row_delay    = 1.3773e-07;    // row line starting to fall to req_row
+    real col_delay    = 6.545e-08;     // ack_row to req_col
     int  delay_points = 4;
-    real vth_level       [CODES];
-    real slope_point     [MAX_POINTS];
+    real vth_level        [CODES];     // threshold line at each code, tap plus buffer offset
+    real slope_point      [MAX_POINTS];
     real comparator_delay [MAX_POINTS];   // V_n crossing V_th to the row line starting to fall
 
+    // The comparator trips up to a few millivolts above the line, so at
+    // slow slopes its delay is negative.
     initial begin
-        vth_level = '{0.2859, 0.2812, 0.2765, 0.2719, 0.2672, 0.2625, 0.2578, 0.2531,
-                      0.2484, 0.2437, 0.2391, 0.2344, 0.2297, 0.2250, 0.2203, 0.2156};
-        slope_point      = '{5.0, 50.0, 500.0, 5000.0, 0.0, 0.0, 0.0, 0.0};
-        comparator_delay = '{1.0e-3, 1.0e-4, 3.0e-5, 1.0e-5, 0.0, 0.0, 0.0, 0.0};
+        vth_level = '{0.285983, 0.281336, 0.276686, 0.272035, 0.267383, 0.262729, 0.258074, 0.253418,
+                      0.24876,  0.2441,   0.239439, 0.234777, 0.230113, 0.225446, 0.220779, 0.21611};
+        slope_point      = '{4.64103, 45.8082, 457.48, 4574.19, 0.0, 0.0, 0.0, 0.0};
+        comparator_delay = '{-5.62917e-04, -2.55327e-05, 3.00733e-05, 2.33638e-05, 0.0, 0.0, 0.0, 0.0};
         locked = '0;
         if (PARAM_FILE != "")
             read_parameters(PARAM_FILE);
