@@ -23,7 +23,7 @@ DELAY_CURRENTS = (5e-12, 50e-12, 500e-12, 5e-9)
 GRANT_CURRENT = 5e-9
 MARGIN = 0.04
 RELEASE = 60e-6
-C_GUESS = 1.2e-12
+C_GUESS = 1.2e-12           # run lengths only; the fit takes the measured C_int
 REFERENCE_CURRENT = 500e-12
 REFERENCE_STOP = 3e-3
 
