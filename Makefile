@@ -32,10 +32,12 @@ $(BUILD)/xschem/%.spice: cells/%.sch
 # ---------------------------------------------------------------- controller
 # The column benches run column_ctrl through d_cosim as a verilated shared
 # object. The shim orders ports by width, and the rig expects din, dout_a,
-# dout_b, dout_c in that order, so the build checks it.
-COSIM := $(BUILD)/cosim/column_ctrl_cosim.so
+# dout_b, dout_c in that order, so the build checks it. The trim bench has
+# its own shim with one input and one output vector, checked the same way.
+COSIM      := $(BUILD)/cosim/column_ctrl_cosim.so
+TRIM_COSIM := $(BUILD)/cosim_trim/trim_ctrl_cosim.so
 
-rtl: $(COSIM)
+rtl: $(COSIM) $(TRIM_COSIM)
 
 $(COSIM): rtl/column_ctrl.sv benches/column_ctrl_cosim.v
 	rm -rf $(@D) && mkdir -p $(@D)
@@ -44,6 +46,15 @@ $(COSIM): rtl/column_ctrl.sv benches/column_ctrl_cosim.v
 	@grep -o 'VL_[A-Z0-9]*(&[a-z_]*' $(@D)/column_ctrl_cosim_obj_dir/Vlng.h | tr '\n' ' ' \
 	    | grep -q 'VL_IN(&din VL_OUT(&dout_a VL_OUT(&dout_b VL_OUT(&dout_c' \
 	    || { echo "column_ctrl_cosim: unexpected port order in Vlng.h"; exit 1; }
+	@test -s $@
+
+$(TRIM_COSIM): rtl/column_ctrl.sv benches/trim_ctrl_cosim.v
+	rm -rf $(@D) && mkdir -p $(@D)
+	cd $(@D) && ngspice -b vlnggen ../../benches/trim_ctrl_cosim.v ../../rtl/column_ctrl.sv >vlnggen.log 2>&1 \
+	    || { cat vlnggen.log; exit 1; }
+	@grep -o 'VL_[A-Z0-9]*(&[a-z_]*' $(@D)/trim_ctrl_cosim_obj_dir/Vlng.h | tr '\n' ' ' \
+	    | grep -q 'VL_IN8(&din VL_OUT16(&dout ' \
+	    || { echo "trim_ctrl_cosim: unexpected port order in Vlng.h"; exit 1; }
 	@test -s $@
 
 # ---------------------------------------------------------------- layout

@@ -8,7 +8,8 @@
 //
 // The column benches start from an operating point in which the ladder has
 // already settled, so the power-up hold is cut to 16 cycles here. The hold
-// itself is sized from the ladder bench's supply ramp at slow.
+// itself is sized from the ladder bench's supply ramp at slow. trim_start is
+// tied low, so these benches never start a trim search.
 
 `timescale 1ns / 1ps
 
@@ -44,7 +45,11 @@ module column_ctrl_cosim (
         .event_addr  (event_addr),
         .event_time  (event_time),
         .event_flag  (event_flag),
-        .frame_done  (frame_done)
+        .frame_done  (frame_done),
+        .trim_start  (1'b0),
+        .trim_target (16'd400),
+        .trim_code   (),
+        .trim_done   ()
     );
 
     assign dout_a = {reset, lock_col, ack_row, vth_code};

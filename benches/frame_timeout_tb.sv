@@ -32,7 +32,8 @@ module frame_timeout_tb;
     column_ctrl #(.SETTLE_CYCLES(16)) controller (
         .clk, .rst_n, .start, .fuse_code, .req_row, .req_col,
         .reset, .precharge_row, .precharge_col, .lock_col, .ack_row, .lock_row, .vth_code,
-        .ready, .event_valid, .event_addr, .event_time, .event_flag, .frame_done
+        .ready, .event_valid, .event_addr, .event_time, .event_flag, .frame_done,
+        .trim_start (1'b0), .trim_target (16'd400), .trim_code (), .trim_done ()
     );
 
     always #500 clk = ~clk;

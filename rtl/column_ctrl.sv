@@ -4,20 +4,25 @@
 
 `timescale 1ns / 1ps
 
+// A trim trial holds reset for TRIM_SETTLE_CYCLES, which covers the tap's
+// recovery at slow from every code step of the search to 0.5% of the swing.
 module column_ctrl #(
-    parameter int ROWS          = 16,
-    parameter int RESET_CYCLES  = 8,
-    parameter int LOCK_CYCLES   = 2,
-    parameter int CHARGE_CYCLES = 2,
-    parameter int QUIET_CYCLES  = 4,
-    parameter int WAIT_CYCLES   = 32,
-    parameter int SETTLE_CYCLES = 1048576,
+    parameter int ROWS               = 16,
+    parameter int RESET_CYCLES       = 8,
+    parameter int LOCK_CYCLES        = 2,
+    parameter int CHARGE_CYCLES      = 2,
+    parameter int QUIET_CYCLES       = 4,
+    parameter int WAIT_CYCLES        = 32,
+    parameter int SETTLE_CYCLES      = 1048576,
+    parameter int TRIM_SETTLE_CYCLES = 16384,
     parameter logic [3:0]  RESET_CODE    = 4'd8,
     parameter logic [15:0] FRAME_TIMEOUT = 16'hFFFF
 ) (
     input  logic                  clk,
     input  logic                  rst_n,
     input  logic                  start,
+    input  logic                  trim_start,
+    input  logic [15:0]           trim_target,
     input  logic [3:0]            fuse_code,
     input  logic [ROWS-1:0]       req_row,
     input  logic                  req_col,
@@ -33,11 +38,14 @@ module column_ctrl #(
     output logic [3:0]            event_addr,
     output logic [15:0]           event_time,
     output logic                  event_flag,
-    output logic                  frame_done
+    output logic                  frame_done,
+    output logic [3:0]            trim_code,
+    output logic                  trim_done
 );
 
-    typedef enum logic [2:0] {
-        HARVEST, UNLOCK, RESET, SCAN, GRANT, LOCK, CHARGE, RELEASE
+    typedef enum logic [3:0] {
+        HARVEST, UNLOCK, RESET, SCAN, GRANT, LOCK, CHARGE, RELEASE,
+        TRIM_UNLOCK, TRIM_RESET, TRIM_COUNT
     } state_t;
 
     // Samples of a line reach row_sync and col_sync this many cycles after
@@ -65,6 +73,7 @@ module column_ctrl #(
     logic [ROWS-1:0] row_meta, row_sync, row_last;
     logic            col_meta, col_sync;
     logic            start_meta, start_sync, start_last;
+    logic            trim_meta, trim_sync, trim_last;
 
     always_ff @(posedge clk or negedge rst_local_n) begin
         if (!rst_local_n) begin
@@ -76,6 +85,9 @@ module column_ctrl #(
             start_meta <= 1'b0;
             start_sync <= 1'b0;
             start_last <= 1'b0;
+            trim_meta  <= 1'b0;
+            trim_sync  <= 1'b0;
+            trim_last  <= 1'b0;
         end else begin
             row_meta   <= req_row;
             row_sync   <= row_meta;
@@ -85,11 +97,15 @@ module column_ctrl #(
             start_meta <= start;
             start_sync <= start_meta;
             start_last <= start_sync;
+            trim_meta  <= trim_start;
+            trim_sync  <= trim_meta;
+            trim_last  <= trim_sync;
         end
     end
 
     wire [ROWS-1:0] row_rise   = row_sync & ~row_last;
     wire            start_rise = start_sync & ~start_last;
+    wire            trim_rise  = trim_sync & ~trim_last;
 
     // ---------------------------------------------------------------- frame timer
     // The timer reads k from the k-th edge after reset falls. A request
@@ -99,14 +115,15 @@ module column_ctrl #(
     wire         timed_out = (timer == FRAME_TIMEOUT);
     wire         running   = (state == SCAN) || (state == GRANT) || (state == LOCK) ||
                              (state == CHARGE) || (state == RELEASE);
+    wire         counting  = running || (state == TRIM_COUNT);
     wire [15:0]  stamp     = (timer == 16'd0) ? 16'd0 : timer - 16'd1;
 
     always_ff @(posedge clk or negedge rst_local_n) begin
         if (!rst_local_n)
             timer <= '0;
-        else if (state == RESET)
+        else if (state == RESET || state == TRIM_RESET)
             timer <= '0;
-        else if (running && !timed_out)
+        else if (counting && !timed_out)
             timer <= timer + 16'd1;
     end
 
@@ -163,6 +180,51 @@ module column_ctrl #(
             settle <= settle + 1'b1;
     end
 
+    // ---------------------------------------------------------------- trim trial timing
+    // The reference's request is first sampled at edge k and reaches row_sync
+    // at edge k + 1, where the timer reads k + 1. Taking SYNC_DEPTH - 1 off
+    // gives the edge that first sampled it, as event_time does in frames.
+    localparam logic [15:0] TRIM_LATENCY   = 16'(SYNC_DEPTH - 1);
+    localparam int          TRIM_WAIT_BITS = $clog2(TRIM_SETTLE_CYCLES + 1);
+    localparam logic [TRIM_WAIT_BITS-1:0] TRIM_WAIT_LAST   = TRIM_WAIT_BITS'(TRIM_SETTLE_CYCLES - 1);
+    localparam logic [TRIM_WAIT_BITS-1:0] TRIM_CHARGE_FROM = TRIM_WAIT_BITS'(TRIM_SETTLE_CYCLES - CHARGE_CYCLES);
+
+    logic [TRIM_WAIT_BITS-1:0] trim_wait;
+
+    always_ff @(posedge clk or negedge rst_local_n) begin
+        if (!rst_local_n)
+            trim_wait <= '0;
+        else if (state == TRIM_RESET)
+            trim_wait <= trim_wait + 1'b1;
+        else
+            trim_wait <= '0;
+    end
+
+    // ---------------------------------------------------------------- trim search state
+    // A higher code gives a lower V_th and a longer count, so a bit is kept
+    // while the count does not exceed the target. The last kept trial then
+    // ran at the result code and the last dropped one at the code above it,
+    // so both counts of the final choice are already measured. Only when
+    // every bit is dropped does an extra trial (last_trial) measure code 0.
+    // A reference that never fires counts as the top count.
+    logic [3:0]  probe, search_code;
+    logic        last_trial;
+    logic [15:0] low_count, high_count;
+    logic        low_valid, high_valid;
+
+    wire         trial_over = (state == TRIM_COUNT) && (row_rise[0] || timed_out);
+    wire [15:0]  measured   = !row_rise[0]          ? 16'hFFFF :
+                              (timer > TRIM_LATENCY) ? timer - TRIM_LATENCY : 16'd0;
+    wire         keep       = (measured <= trim_target);
+    wire [3:0]   kept_code  = keep ? search_code : search_code & ~probe;
+    wire         no_count   = !keep && !low_valid && (kept_code == 4'd0) && !last_trial;
+    wire         low_ok     = last_trial ? keep : (keep || low_valid);
+    wire         high_ok    = last_trial ? high_valid : (!keep || high_valid);
+    wire [15:0]  low_final  = keep ? measured : low_count;
+    wire [15:0]  high_final = (keep || last_trial) ? high_count : measured;
+    wire [3:0]   pick_code  = (!low_ok || !high_ok || (trim_target - low_final <= high_final - trim_target))
+                              ? kept_code : kept_code + 4'd1;
+
     // ---------------------------------------------------------------- frame sequence
     localparam logic [5:0] RESET_LAST  = 6'(RESET_CYCLES - 1);
     localparam logic [5:0] LOCK_LAST   = 6'(LOCK_CYCLES - 1);
@@ -194,6 +256,15 @@ module column_ctrl #(
             event_time  <= '0;
             event_flag  <= 1'b0;
             frame_done  <= 1'b0;
+            probe       <= '0;
+            search_code <= '0;
+            last_trial  <= 1'b0;
+            low_count   <= '0;
+            high_count  <= '0;
+            low_valid   <= 1'b0;
+            high_valid  <= 1'b0;
+            trim_code   <= RESET_CODE;
+            trim_done   <= 1'b0;
         end else begin
             event_valid <= 1'b0;
             event_flag  <= 1'b0;
@@ -205,12 +276,22 @@ module column_ctrl #(
                 // hold ends. Edges during a frame are ignored.
                 HARVEST:
                     if (armed && settled) begin
-                        state    <= UNLOCK;
-                        count    <= '0;
-                        armed    <= 1'b0;
-                        vth_code <= fuse_code;
+                        state     <= UNLOCK;
+                        count     <= '0;
+                        armed     <= 1'b0;
+                        vth_code  <= fuse_code;
+                        trim_done <= 1'b0;
                     end else if (start_rise) begin
                         armed <= 1'b1;
+                    end else if (trim_rise && settled) begin
+                        state       <= TRIM_UNLOCK;
+                        probe       <= 4'b1000;
+                        search_code <= 4'b1000;
+                        vth_code    <= 4'b1000;
+                        last_trial  <= 1'b0;
+                        low_valid   <= 1'b0;
+                        high_valid  <= 1'b0;
+                        trim_done   <= 1'b0;
                     end
 
                 UNLOCK: begin
@@ -277,6 +358,44 @@ module column_ctrl #(
                     end
                 end
 
+                // One trial: locks drop, reset holds while the ladder and the
+                // V_th line settle on the trial code, then only the reference
+                // senses until its request or the time-out.
+                TRIM_UNLOCK:
+                    state <= TRIM_RESET;
+
+                TRIM_RESET:
+                    if (trim_wait == TRIM_WAIT_LAST)
+                        state <= TRIM_COUNT;
+
+                TRIM_COUNT:
+                    if (trial_over) begin
+                        if (keep) begin
+                            low_count <= measured;
+                            low_valid <= 1'b1;
+                        end else if (!last_trial) begin
+                            high_count <= measured;
+                            high_valid <= 1'b1;
+                        end
+
+                        if (!last_trial && probe != 4'b0001) begin
+                            state       <= TRIM_UNLOCK;
+                            probe       <= probe >> 1;
+                            search_code <= kept_code | (probe >> 1);
+                            vth_code    <= kept_code | (probe >> 1);
+                        end else if (no_count) begin
+                            state       <= TRIM_UNLOCK;
+                            last_trial  <= 1'b1;
+                            search_code <= 4'd0;
+                            vth_code    <= 4'd0;
+                        end else begin
+                            state     <= HARVEST;
+                            trim_code <= pick_code;
+                            vth_code  <= pick_code;
+                            trim_done <= 1'b1;
+                        end
+                    end
+
                 default:
                     state <= HARVEST;
             endcase
@@ -287,10 +406,11 @@ module column_ctrl #(
     // Locks drop one cycle ahead of reset so that no latch is set as reset falls.
     // After an event only the served row's line and the column line are
     // precharged, so that rows still waiting keep their lines low.
-    wire charge_all = (state == RESET) && (count >= CHARGE_FROM);
+    wire charge_all = ((state == RESET) && (count >= CHARGE_FROM)) ||
+                      ((state == TRIM_RESET) && (trim_wait >= TRIM_CHARGE_FROM));
 
     always_comb begin
-        reset         = (state == RESET);
+        reset         = (state == RESET) || (state == TRIM_RESET);
         precharge_row = {ROWS{charge_all}};
         precharge_col = charge_all || (state == CHARGE);
         if (state == CHARGE)
@@ -311,6 +431,12 @@ module column_ctrl #(
                 ack_row[row]  = 1'b1;
                 lock_row[row] = 1'b1;
                 lock_col      = 1'b1;
+            end
+            // Every row but the reference is locked again once reset falls.
+            TRIM_COUNT: begin
+                lock_row    = '1;
+                lock_row[0] = 1'b0;
+                lock_col    = 1'b1;
             end
             default: ;
         endcase
