@@ -1,4 +1,4 @@
-* trim.sp    trim search on the reference pixel at 500 pA, target 400
+* trim.sp    trim search on the reference pixel
 
 *---------------------------------------------------------------- Options
 * At slow the tap is a source of tens of gigaohms carrying 2 pA, so gmin
