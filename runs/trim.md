@@ -49,7 +49,7 @@ The figures come from `signoff sim signoff/dome_spike.toml trim --corner tt` (th
 | slow | 8: 476, 4: 430, 2: 406, 1: 394 | 1 | 1.50 | 19.00 | 324 s |
 | fast | 8: 496, 4: 452, 2: 429, 1: 418, 0: 407 | 0 | 1.75 | 24.00 | 421 s |
 
-xspice_behind is 0 in every run. At slow codes 1 and 2 lie 6 counts either side of the target, and the tie goes to the lower code. At fast every bit is dropped, so the extra trial measures code 0, whose count of 407 is still above the target: the trim range ends there, and the error is that of the range, not of the search. At 500 pA the default code gives 471 to 496 counts, 18 to 24% above the target, so the target of 400 sits at the low end of the range at every corner. This has not been traced; the request delay of 25 to 38 us against its 20 us budget adds to every count.
+A second run at tt and slow on the final commit, two at a time, gave the same counts with 363 s and 375 s of CPU. xspice_behind is 0 in every run. At slow codes 1 and 2 lie 6 counts either side of the target, and the tie goes to the lower code. At fast every bit is dropped, so the extra trial measures code 0, whose count of 407 is still above the target: the trim range ends there, and the error is that of the range, not of the search. At 500 pA the default code gives 471 to 496 counts, 18 to 24% above the target, so the target of 400 sits at the low end of the range at every corner. This has not been traced; the request delay of 25 to 38 us against its 20 us budget adds to every count.
 
 Shortened scratch runs of the same deck at tt, with a controller built for 2048 settle cycles, gave trial counts of 471, 428, 409 and 399 with the ladder bench's options and a 1 ns output delay, and 471, 430, 410 and 400 with the final options and delay.
 
