@@ -16,10 +16,11 @@ The analog blocks are xschem schematics on the SKY130 kit, the pixel is also dra
  pixel[i] req_row_n[i] --> pullup (precharge, keeper) --> level_shifter --> req_row[i] -+
  pixel[*] req_col_n    --> pullup (precharge, keeper) --> level_shifter --> req_col ----+
                                                                                         v
- clk, rst_n, start, fuse_code ----------------------------------------------> column_ctrl
+ clk, rst_n, start, fuse_code, trim_start, trim_target ----------------------> column_ctrl
  reset, ack_row[15:0], lock_row[15:0], lock_col, vth_code <------------------ column_ctrl
  precharge_row[15:0], precharge_col <---------------------------------------- column_ctrl
  event_valid, event_flag, event_addr[3:0], event_time[15:0], ready, frame_done <-- column_ctrl
+ trim_code[3:0], trim_done <------------------------------------------------- column_ctrl
 ```
 
 The comparator in each pixel is an nfet_01v8_lvt pair (16 um2 a side) on a 0.2 nA tail, with a pfet_01v8_lvt current-source load (50 um2) on the shared gate line vbp. load_bias holds vbp from the 1.8 V domain with a replica first stage, so the load can be turned off harder than zero gate drive at fast and still carry half the tail at slow. A clamp holds out1 near the trip of the second stage before the crossing, and both the clamp line vcl and the second stage's supply vsp come from the same replica, so they track over the corners. vsp is driven by a source follower and held by 3.2 pF, so that all 16 second stages can trip together under uniform light and one pixel's switching does not step the others' out1.
@@ -110,6 +111,9 @@ The controller has the following ports. Every signal is in the 1.8 V domain.
 | event_valid, event_addr[3:0], event_time[15:0] | output | one event per served row: row and frame time in cycles |
 | event_flag | output | with event_valid: the row was locked without a column request, or its lines never read released |
 | frame_done | output | one-cycle pulse at the end of a frame |
+| trim_start | input | starts a trim search on its rising edge when the hold has ended |
+| trim_target[15:0] | input | trim target count, 100 or more (400 at 1 MHz in production) |
+| trim_code[3:0], trim_done | output | result of the last trim search, to be fused |
 
 The pixel has the following ports.
 
@@ -144,7 +148,9 @@ The repository is laid out as follows.
 |---|---|
 | cells/ | xschem schematics of the leaf blocks: pixel, load_bias, vth_ladder, vth_buffer, tail_mirror, pullup, level_shifter |
 | spice/ | column.spice (16 pixels and the shared parts), photodiode.spice (bench model) |
-| rtl/ | column_ctrl.sv, the readout and frame controller |
+| rtl/ | column_ctrl.sv, the readout, frame and trim-search controller |
+| model/ | column_model.sv, the real-number model of the column |
+| flow/ | the stock OpenROAD flow on column_ctrl, its constraints and its STA |
 | layout/ | pixel.tcl, the Magic script that draws the pixel |
 | benches/ | ngspice decks, the shared column rig and the column figures script |
 | crossings/ | the crossed-corner configuration, run outside CI |
