@@ -11,7 +11,7 @@ CELLS     := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS  := $(CELLS:%=$(BUILD)/xschem/%.spice)
 CONFIGS   := $(wildcard signoff/*.toml)
 
-.PHONY: all setup netlists rtl layout layout-plot main test signoff crossings clean
+.PHONY: all setup netlists rtl layout layout-plot flow flow-plot main test signoff crossings clean
 
 all: netlists rtl layout
 
@@ -64,6 +64,17 @@ $(LAYOUT): layout/pixel.tcl
 
 layout-plot: $(LAYOUT)
 	$(KLAYOUT_PY) doc/plot_layout.py $(LAYOUT) doc/pixel_layout.png
+
+# ---------------------------------------------------------------- controller flow
+# The stock OpenROAD flow on column_ctrl, outside `all` because it takes
+# minutes. Its picture in doc/ is remade by hand with `make flow-plot`.
+FLOW_WORK := $(BUILD)/flow
+
+flow:
+	bash flow/run.sh $(FLOW_WORK)
+
+flow-plot:
+	$(PYTHON) flow/picture.py $(FLOW_WORK) doc/column_ctrl_layout.png
 
 # ---------------------------------------------------------------- main job
 # One frame of the whole column at the typical corner, and its plot.
