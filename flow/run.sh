@@ -16,15 +16,18 @@ fail() {
 }
 
 sources=$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)
-mkdir -p "$1"
-work=$(cd "$1" && pwd)
+work=$(realpath -m "$1")
 case "$work/" in
     "$sources"/*) fail "the work folder must lie outside $sources" ;;
 esac
+mkdir -p "$work"
 
 : "${FLOW_HOME:?FLOW_HOME is not set}"
 : "${PDK_ROOT:=/opt/pdk}"
-cores=${NUM_CORES:-$(nproc)}
+
+# signoff sets OMP_NUM_THREADS=1 for its simulators, and nproc would follow
+# it, so the flow counts the cores without it.
+cores=${NUM_CORES:-$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)}
 orfs=(make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$sources/config.mk" WORK_HOME="$work" NUM_CORES="$cores")
 base=sky130hd/column_ctrl/base
 rcx=$PDK_ROOT/sky130A/libs.tech/openlane
@@ -66,7 +69,7 @@ done
 
 # ---------------------------------------------------------------- figures
 cells=$(awk '/^ +Fill cell / { other += $3 } /^ +Tap cell / { other += $3 } /^ +Total / { total = $2 }
-              END { if (total) print total - other }' "$work/logs/$base/6_report.log")
+              END { if (total) print total - other }' "$work/logs/$base/6_report.log" || true)
 echo "flow: ${cells:-unknown} cells besides fill and tap cells"
 
 python3 "$sources/flow_figures.py" \
