@@ -92,9 +92,9 @@ def figures(route_log, antenna_log, drc_report, slow_log, fast_log):
     violations = route_violations(read(route_log)) + antenna_violations(read(antenna_log)) \
         + drc_markers(read(drc_report))
     return {
-        "flow.violations": violations,
-        "flow.slack_slow_ns": corner_slack(read(slow_log)),
-        "flow.slack_fast_ns": corner_slack(read(fast_log)),
+        "violations": violations,
+        "slack_slow_ns": corner_slack(read(slow_log)),
+        "slack_fast_ns": corner_slack(read(fast_log)),
     }
 
 

@@ -43,9 +43,9 @@ def arguments(**changes):
 # ---------------------------------------------------------------- known answers
 def test_known_reports():
     values = ff.figures(*INPUTS.values())
-    assert values["flow.violations"] == 2 + 3 + 4
-    assert values["flow.slack_slow_ns"] == pytest.approx(0.5304)
-    assert values["flow.slack_fast_ns"] == pytest.approx(-2.125)
+    assert values["violations"] == 2 + 3 + 4
+    assert values["slack_slow_ns"] == pytest.approx(0.5304)
+    assert values["slack_fast_ns"] == pytest.approx(-2.125)
 
 
 def test_setup_and_hold_kept_apart():
@@ -57,9 +57,9 @@ def test_command_prints_figures():
     result = subprocess.run([sys.executable, str(SCRIPT), *arguments()], capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     assert result.stdout.splitlines() == [
-        "flow.violations = 9",
-        "flow.slack_slow_ns = 0.5304",
-        "flow.slack_fast_ns = -2.125",
+        "violations = 9",
+        "slack_slow_ns = 0.5304",
+        "slack_fast_ns = -2.125",
     ]
 
 
