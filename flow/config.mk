@@ -16,7 +16,9 @@ export SYNTH_HDL_FRONTEND = slang
 
 # ---------------------------------------------------------------- corners
 # Repair runs at both corners because the flow otherwise repairs only the
-# typical library, which leaves hold at the fast corner unfixed.
+# typical library, which leaves hold at the fast corner unfixed. The hold
+# margin covers the 5% derate of the sign-off STA, which the flow's own
+# repair does not apply.
 export CORNERS           = slow fast
 export SLOW_LIB_FILES    = $(SC_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES    = $(SC_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
