@@ -108,9 +108,11 @@ fix and the check that covers it.
      - At a trim target of 100 counts, half a step, one count and the
        synchroniser latency add to about 5.5%, over 4%.
      - minor
-     - The controller subtracts its fixed latency, and the trim bench runs
-       at a target of 100.
-     - trim (not built yet)
+     - The controller subtracts its fixed latency of one cycle. A target of
+       100 cannot be reached at 1 MHz (finding 26), so the trim bench runs
+       at 400, where one count is 0.25%, and the logic bench runs searches
+       against the model at 400 and at 100 and 5,000, out of reach.
+     - trim: 0.25 / 1.50 / 1.75% at tt / slow / fast; logic bench
 
 3. Budgets that held
 ====================
@@ -278,8 +280,10 @@ lists the findings.
    * - 26
      - A trim target of 100 counts cannot be reached at 1 MHz.
      - serious
-     - Trim bench target of 400 counts.
-     - trim (not built yet)
+     - Trim bench target of 400 counts. At 500 pA the default code gives
+       471 to 496 counts, so 400 lies near the low end of the trim range,
+       and at fast the range ends at code 0 (407 counts).
+     - trim: met at every corner, 1.75% worst (fast)
    * - 27
      - The wide pair kicks the V_th line by about 1 mV per lock, and a
        uniform bench without the controller would hide the pile-up.

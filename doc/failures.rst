@@ -388,6 +388,23 @@ kept outside the project.
     commit e07884d, and scratch copies of the power bench for the causes
     (Threshold line at reset release: attempts).
 
+3.9 Trim trials too short at slow
+    A settle count of 8,192 cycles covered the worst single code step of
+    the search at slow (8 to 12 in 5.2 ms), but each trial then started
+    before the string had absorbed the previous step, and the path 8, 12,
+    14, 15 ended 0.56% of the swing off. With 16,384 cycles every path of
+    the search ends within 0.31%, inside the 0.5% band that the trim
+    error leaves. Run: ``signoff sim runs/trim_settle.toml trim_settle``
+    at slow (runs/trim.md).
+
+3.10 Tap inaccurate under the default charge tolerance
+    With the column rig's options the tap at slow ended a trim trial 1.7
+    to 3.8% of the swing off, because the default chgtol of 10 fC is more
+    than a string node holds. abstol made no difference. chgtol at 1e-20
+    brings the trials within 0.02% of the ladder bench's options, whose
+    reltol of 1e-4 would triple the time points of the trim bench. Run:
+    copies of the settle deck at slow.
+
 4. Benches
 ==========
 
@@ -488,3 +505,81 @@ kept outside the project.
     every holder read as fired at once. Each holder's input is now held at
     zero until the start pulse ends. Run: signoff sim uniform at tt without
     mismatch.
+
+4.10 Controller outputs cut back in the trim bench
+    With d_cosim's default output delay of 1 ns, an output change inside a
+    time step was cut back after the co-simulation had moved on, and nine
+    "XSPICE time is behind vtime" lines appeared in one trim run at tt.
+    The trim bench delays every controller output by 1.1 us, longer than
+    its 1 us maximum step, and none appear at any corner. Every count is
+    then about one cycle above T_int. Run: signoff sim trim at tt.
+
+4.11 Kit cells missing from a command bench
+    The first trim run stopped on an unknown subcircuit
+    sky130_fd_sc_hd__buf_2, because $SIGNOFF_NETLIST holds only the blocks
+    that the bench lists. The trim bench script now adds the kit cells that
+    its deck uses. Run: signoff sim trim at tt.
+
+4.12 Comparator delay negative at slow slopes
+    The model bench's delay runs at 5 and 50 pA stopped at the request
+    before V_n crossed the line, because the comparator trips 1 to 3 mV
+    above the line at tt and about 15 mV above it at fast at 5 pA. The
+    runs now also wait for the crossing, and the model takes the delay as
+    negative and schedules the firing from its crossing equation. Run:
+    signoff sim model at tt and fast.
+
+4.13 Row line delay taken from a coarse run
+    Taking the longest row line delay over all the model bench's runs
+    picked 1.92 us from the 50 pA run, whose maximum step is 4.8 us,
+    against about 0.14 us at tt. The row delay now comes from the 5 nA
+    run, which has the finest step, and the pull-down's start is marked at
+    0.9 vdd_pix, since the shifter had already switched when the line
+    passed half of vdd_pix. Run: signoff sim model at tt.
+
+4.14 Icarus crash on a queue in a task
+    The first logic bench stopped with a segmentation fault in vvp before
+    its first case. A queue declared inside an automatic task was the
+    cause. The scoreboard sorts a fixed array instead. Run: Icarus 13 on
+    the logic bench.
+
+4.15 Trim wait passed on the previous result
+    trim_done stays high from one search until the next one starts, so the
+    logic bench's second search returned at once with the first search's
+    code. The bench now waits for trim_done to fall before it waits for it
+    to rise. Run: Icarus 13 on the logic bench.
+
+5. Controller flow
+==================
+
+5.1 One DRC marker of the router's check (open)
+    drt::check_drc on the final database reports one marker on li1 inside
+    the kit cell sky130_fd_sc_hd__nor2b_1 at its output pin. The detailed
+    router's own count ended at 0, check_antennas found 0 and the
+    platform's KLayout DRC deck found no marker on the final GDS. The
+    marker is counted in flow.violations, so the row is missed until it is
+    traced. Run: signoff sim flow.
+
+5.2 DRC markers after extraction
+    drt::check_drc run after extract_parasitics in the same OpenROAD session
+    reported 17,097 markers on a clean layout, because extraction rewrites
+    the wires in memory. The DRC check runs in a session of its own. Run:
+    scratch flow runs.
+
+5.3 STA without parasitics on most nets
+    extract_parasitics left 3,811 drivers unannotated, and the fast hold
+    slack read 0.387 ns instead of 0.530 ns. The STA now writes the SPEF
+    and reads it back. Run: scratch flow runs.
+
+5.4 Flow on one thread under signoff
+    signoff sets OMP_NUM_THREADS to 1 for its simulators, and nproc
+    follows it, so the flow would have taken about 40 minutes. The flow
+    script counts the cores without that variable, and NUM_CORES overrides
+    it. Run: signoff sim flow.
+
+5.5 Flow routing time (open)
+    Detailed routing of the 4,211 cells costs about 1,770 s of CPU, most
+    of the flow's 2,360 s, with about 1,800 to 2,000 violations at the
+    router's first iteration even at 25% utilisation, and pin access run
+    twice. Timing-driven placement was turned off, since it took four
+    times as long with hundreds of nanoseconds of setup slack at 1 MHz.
+    Run: signoff sim flow on 8 and on 2 cores.

@@ -1,0 +1,114 @@
+==============================
+dome-spike production trim
+==============================
+
+1. Purpose
+==========
+
+The threshold code of each column is trimmed once in production and
+fused, so that a uniform reference light gives a set count on the
+column's reference pixel. The trim takes out the column's common error of
+C_int, the ladder tap and the comparator and readout delay. It does not
+take out the mismatch between the pixels of a column, which is the FPN.
+The controller column_ctrl runs the search on chip, and the tester only
+sets the light, starts the search and reads the result.
+
+2. Conditions
+=============
+
+The trim is run under the conditions in the following table.
+
+===================================== ===================================================
+Item                                  Setting
+===================================== ===================================================
+Reference light                       uniform over the column, 500 pA of photocurrent per
+                                      pixel (the reference pixel is row 0)
+Supplies                              vdd_pix and vdd_periph at the values of use
+Clock                                 1 MHz on clk
+Tail and reference current            iref 0.8 nA, tail_code 3
+trim_target                           400 counts
+Settle count                          16,384 cycles (16.4 ms), a parameter of column_ctrl
+Start                                 after rst_n and the power-up hold, before any frame
+===================================== ===================================================
+
+3. Sequence
+===========
+
+The tester goes through the following steps.
+
+1. Apply the supplies, the clock, iref and the reference light, and assert
+   rst_n.
+2. Release rst_n and wait for ready, which rises after the power-up hold
+   of 2^20 cycles (1.05 s).
+3. Set trim_target to 400 and give one rising edge on trim_start. No frame
+   may run before it, so that vth_code is still at the reset code 8.
+4. Wait for trim_done. A search takes at most five trials of about 16.9 ms
+   each, under 90 ms at 1 MHz.
+5. Read trim_code and fuse it. In use, fuse_code carries the fused code
+   to vth_code at the start of every frame.
+6. Under the same light, run one frame at the fused code and check that
+   row 0's event_time lies within 4% of the target. event_time is the same
+   count that the search compares.
+
+4. Search
+=========
+
+Row 0 is the reference pixel. In each trial the controller sets the trial
+code on vth_code, holds reset for the settle count with the other 15
+pixels locked after it, releases reset, and counts clock cycles until the
+reference pixel's synchronised row request, less one cycle of synchroniser
+latency. It keeps a bit of the code, from the top, if the count does not
+exceed trim_target, since a higher code gives a lower threshold and a
+longer integration. Of the last code kept and the next code up, the one
+whose count is closer to the target is given on trim_code (the lower one
+on a tie). The count of the next code up has always been measured already,
+because it is the code of the last trial whose bit was dropped. Only when
+every bit is dropped is code 0 measured in an extra trial.
+
+5. Settle count
+===============
+
+A code step moves the charge of the tap tree and the buffer input onto
+one node of the 96-element string, and at the slow corner that charge
+spreads along the whole string. The settle count is taken from the
+recovery of the V_th line after the code steps that a search makes, at
+the slow corner, to within 0.5% of VDD - V_tap. That band leaves about 2%
+of the 4% trim limit to half a code step (up to 1.45%) and one count
+(0.25%). A single step from code 8 to 12 recovers in 5.2 ms at slow, but
+the steps of a search add up, because each trial starts before the string
+has absorbed the previous step. With 8,192 cycles a trial the worst path
+(codes 8, 12, 14, 15) ended 0.56% off, and with 16,384 cycles every path
+ends within 0.31%. At tt and fast a step recovers in 37 to 98 us.
+Recorded in runs/trim.md.
+
+A search started after frames at fused code 14 or 15 would need up to
+17.1 ms at slow for its first trial, beyond the settle count. The trim is
+therefore run before any frame, with vth_code at the reset code 8.
+
+6. Results of the trim bench
+============================
+
+The trim bench simulates the drawn reference pixel at 500 pA (C-only
+extraction), the tail mirror, the ladder, the buffer, load_bias, the
+request lines with their pull-ups, level shifters and 0.7 pF each, the
+other 15 pixels as their capacitance on the shared lines, and column_ctrl
+through ngspice's d_cosim, doing the real search at 1 MHz with a target of
+400. The following table gives its trials at each corner, from
+`signoff sim signoff/dome_spike.toml trim --corner C` on the schematics of
+the other blocks.
+
+====== ================================== ===== ========= ==========
+Corner Trials (code: count)               Code  Error     Untrimmed
+====== ================================== ===== ========= ==========
+tt     8: 471, 4: 430, 2: 410, 1: 399     1     0.25%     17.75%
+slow   8: 476, 4: 430, 2: 406, 1: 394     1     1.50%     19.00%
+fast   8: 496, 4: 452, 2: 429, 1: 418,    0     1.75%     24.00%
+       0: 407
+====== ================================== ===== ========= ==========
+
+The trimmed count lies within 4% of the target at every corner. At the
+default code the count is 18 to 24% above the target, so the target of 400
+sits near the low end of the trim range, and at fast every bit is dropped
+and the range ends at code 0, 1.75% above the target. A part whose
+untrimmed count lies further than the trim range from the target ends at
+code 0 or 15 and is screened out in step 6.

@@ -94,6 +94,8 @@ rst_n is asserted asynchronously and released through a two-flop synchroniser. A
 
 Each pixel that fires pulls its row line low. The controller synchronises the row requests and stores each row's frame time at the clock edge that first samples it, so event_time lies 0 to 1 cycle after the request edge. It grants the oldest pending row (the lowest row on a tie), waits for the column request, locks the pixel, and precharges that row's line and the column line. Release is judged only on samples taken after the precharge ends, and both lines must read released on 4 samples in a row (a four-phase handshake with bounded waits). The event is then reported. A row whose column request or release does not come within 32 cycles is locked anyway and reported with event_flag. A frame ends when every row is served, or at the top of the 16-bit frame timer (65.5 ms at 1 MHz), where the rows still pending are served and every pixel that has not fired is locked.
 
+A trim search starts on a rising edge of trim_start after the power-up hold, under a uniform reference light of 500 pA per pixel. Row 0 is the reference, and the other rows are locked again after each reset. For each bit of vth_code from the top, the controller sets the trial code, holds reset for 16,384 cycles so that the ladder and the V_th line recover from the code step at the slow corner, counts cycles from the release of reset to the reference's request, and keeps the bit if the count does not exceed trim_target. Of the last code kept and the next one up, the code whose count is closer to the target is given on trim_code, with trim_done high, for fusing. doc/trim_procedure.rst is the production procedure, and doc/datasheet.rst the datasheet.
+
 The controller has the following ports. Every signal is in the 1.8 V domain.
 
 | Port | Direction | Function |
