@@ -73,7 +73,7 @@ def sample_figures(spec, bench, name):
     found = {}
     for folder in sorted((spec / bench).glob("*_sample_*")):
         match = re.fullmatch(r"(\w+?)_sample_(\d+)", folder.name)
-        log = (folder / "run.log").read_text() if (folder / "run.log").is_file() else ""
+        log = (folder / "post.log").read_text() if (folder / "post.log").is_file() else ""
         value = re.findall(rf"^{name} = (\S+)$", log, re.MULTILINE)
         found[(match.group(1), int(match.group(2)))] = float(value[-1]) if value else None
     return found
@@ -96,7 +96,7 @@ def plot_fpn(spec, out, run):
     axes.set_ylabel("FPN, sigma / mean T_int (%)")
     axes.set_yscale("log")
     axes.legend(fontsize=7)
-    axes.set_title(f"Untrimmed FPN at 500 pA, 10 samples a corner, x: no figure ({run})", fontsize=9)
+    axes.set_title(f"Untrimmed FPN at 500 pA, x: no operating point ({run})", fontsize=9)
     figure.tight_layout()
     figure.savefig(out / "datasheet_fpn.png", dpi=110)
     plt.close(figure)
@@ -137,6 +137,7 @@ def plot_trim(spec, out, run):
         for index, (code, count) in enumerate(trials):
             axes.annotate(str(code), (index + 1, count), textcoords="offset points", xytext=(4, 3), fontsize=7)
     axes.axhline(400, color="k", linestyle="--", linewidth=0.8, label="target 400")
+    axes.set_xticks(range(1, 6))
     axes.set_xlabel("trial (code beside each point)")
     axes.set_ylabel("count at 1 MHz")
     axes.legend(fontsize=7)

@@ -1,0 +1,393 @@
+=================================================
+dome-spike: 16-pixel time-to-first-spike column
+=================================================
+
+1. Description
+==============
+
+dome-spike is a hard column macro of 16 time-to-first-spike pixels on
+SKY130 for a self-powered vision sensor. Each pixel integrates its
+photocurrent on a 1 pF MIM capacitor from the pixel supply, fires when its
+integrating node falls to a shared threshold V_th, is read out in firing
+order, and is then locked into harvesting, with its photodiode delivering
+current into the shared node V_EH. The photocurrent is read as
+
+    I_ph = C_int (VDD - V_th) / T_int
+
+where T_int runs from the release of reset to the pixel's row request.
+The pixels run from a photovoltaic supply of 0.40 to 0.55 V, and
+everything that only switches runs from a 1.62 to 1.98 V peripheral
+supply. A synchronous controller on sky130_fd_sc_hd reads the pixels out
+in firing order and runs the threshold trim search, whose result is fused
+once in production.
+
+The analog blocks are xschem schematics on the SKY130 kit. The pixel is
+also drawn in Magic, and every column figure below comes from its C-only
+extraction with the other blocks as schematics, unless a figure says
+otherwise. A real-number SystemVerilog model of the column serves chip
+simulation.
+
+2. Block diagram
+================
+
+The diagram shows the signal flow through the column.
+
+::
+
+  iref, tail_code[2:0] --> tail_mirror --vbn---------------------------+
+  vth_code[3:0] --> vth_ladder --tap--> vth_buffer --vth---------+     |
+                                        load_bias --vbp, vsp, vcl-+--+  |
+                                                                  v  v  v
+  photodiode pd_k[i], pd_a[i] <---------------------------------> pixel[i], i = 0..15
+                                                    veh <------- (locked pixels harvest)
+  pixel[i] req_row_n[i] --> pullup (precharge, keeper) --> level_shifter --> req_row[i] -+
+  pixel[*] req_col_n    --> pullup (precharge, keeper) --> level_shifter --> req_col ----+
+                                                                                         v
+  clk, rst_n, start, fuse_code, trim_start, trim_target ----------------------> column_ctrl
+  reset, ack_row[15:0], lock_row[15:0], lock_col, vth_code <------------------- column_ctrl
+  precharge_row[15:0], precharge_col <---------------------------------------- column_ctrl
+  event_valid, event_flag, event_addr, event_time, ready, frame_done <-------- column_ctrl
+  trim_code[3:0], trim_done <------------------------------------------------- column_ctrl
+
+The blocks are listed in the following table.
+
+============= ===================================================================
+Block         Content
+============= ===================================================================
+pixel         1 pF cap_mim_m3_1, reset and mode switches, SR latch and drivers on
+              vdd_periph, weak-inversion comparator on a 0.2 nA tail with a
+              clamped first stage, a biased second stage and an output
+              inverter, row and column request pull-downs
+load_bias     replica first stage and OTA on vdd_periph driving the load gate
+              line vbp, the clamp line vcl and the second-stage supply vsp
+vth_ladder    96 diode-connected pfet_01v8_lvt elements in separate n-wells,
+              4-level tap tree, V_th = VDD (1 - (35 + code) / 96)
+vth_buffer    unity-gain weak-inversion OTA with cross-coupled loads, driving
+              the V_th line
+tail_mirror   I_tail = I_ref / (1 + tail_code), 0.2 nA at code 3 and 0.8 nA
+pullup        precharge nfet and keeper on each request line
+level_shifter vdd_pix to vdd_periph, inverting, no static current
+column_ctrl   readout, frame control and trim search, 1 MHz
+============= ===================================================================
+
+3. Pins
+=======
+
+The column macro has the following pins. Signals marked 1.8 V swing from
+0 to vdd_periph.
+
+=================================== ========= ========= ====================================================
+Pin                                 Direction Domain    Function
+=================================== ========= ========= ====================================================
+vdd_pix, vdd_periph, vss            supply              pixel supply, switching supply, ground
+veh                                 inout     pixel     harvest node
+iref                                input               tail reference current, 0.8 nA into the mirror
+tail_code[2:0]                      input     1.8 V     tail current code, 3 for 0.2 nA
+vth_code[3:0]                       input     1.8 V     threshold code, from column_ctrl
+pd_k[15:0], pd_a[15:0]              inout     pixel     photodiode cathode (integrating node) and anode
+reset                               input     1.8 V     clears every latch and precharges every V_n
+ack_row[15:0]                       input     1.8 V     row grant
+lock_row[15:0], lock_col            input     1.8 V     both high lock a pixel into harvesting
+precharge_row[15:0], precharge_col  input     1.8 V     request line precharge
+req_row[15:0], req_col              output    1.8 V     level-shifted requests, active high
+vth                                 output    pixel     threshold line, for test
+=================================== ========= ========= ====================================================
+
+The controller column_ctrl has the following ports. Every signal is in
+the 1.8 V domain.
+
+=========================================== ========= =====================================================
+Port                                        Direction Function
+=========================================== ========= =====================================================
+clk, rst_n                                  input     1 MHz clock, asynchronous reset with synchronous release
+start                                       input     starts a frame on its rising edge after the power-up hold
+fuse_code[3:0]                              input     fused threshold code, latched onto vth_code at frame start
+trim_start                                  input     starts a trim search on its rising edge after the hold
+trim_target[15:0]                           input     trim target count, 100 or more
+req_row[15:0], req_col                      input     requests from the column
+reset, ack_row, lock_row, lock_col          output    pixel controls
+precharge_row[15:0], precharge_col          output    line precharge
+vth_code[3:0]                               output    threshold code, 8 after reset
+ready                                       output    idle and past the power-up hold
+event_valid, event_addr[3:0],               output    one event for each served row, with the frame time
+event_time[15:0]                                      of its request in cycles
+event_flag                                  output    the row was locked without a column request, or its
+                                                      lines never read released
+frame_done                                  output    one-cycle pulse at the end of a frame
+trim_code[3:0], trim_done                   output    result of the last trim search, to be fused
+=========================================== ========= =====================================================
+
+4. Operating conditions
+=======================
+
+The column is specified over the following conditions. The three
+sign-off corners pair them as listed in section 6.
+
+==================================== ======= ======= ======= =====
+Parameter                            Minimum Typical Maximum Unit
+==================================== ======= ======= ======= =====
+Pixel supply vdd_pix                 0.40    0.45    0.55    V
+Peripheral supply vdd_periph         1.62    1.80    1.98    V
+Temperature                          0       27      70      C
+Clock                                        1               MHz
+Reference current iref                       0.8             nA
+Tail code                                    3
+V_EH while harvesting                        0.15            V
+Photocurrent, fired and read         0.05            5       nA
+==================================== ======= ======= ======= =====
+
+5. Operation
+============
+
+5.1 Frames
+----------
+
+rst_n is asserted asynchronously and released through a two-flop
+synchroniser. After it the controller holds every pixel locked, so the
+whole column harvests, sets vth_code to the default code 8, and accepts
+start only after a power-up hold of 2^20 cycles (1.05 s at 1 MHz). The
+hold covers the ladder's settling after a supply ramp, 262 ms at the slow
+corner and 888 ms at sf and 0 C. start is synchronised and acts on its
+rising edge, and an edge during the hold starts a frame when the hold
+ends. On start the controller latches fuse_code onto vth_code, drops the
+lock lines, raises reset one cycle later for 8 cycles and precharges every
+request line.
+
+Each pixel that fires pulls its row line low. The controller synchronises
+the row requests and stores each row's frame time at the clock edge that
+first samples it, so event_time lies 0 to 1 cycle after the request edge.
+It grants the oldest pending row (the lowest row on a tie), waits for the
+column request, locks the pixel, and precharges that row's line and the
+column line. Both lines must then read released on 4 samples in a row
+taken after the precharge, and the event is reported. A row whose column
+request or release does not come within 32 cycles is locked anyway and
+reported with event_flag. A frame ends when every row is served, or at the
+top of the 16-bit frame timer (65.5 ms at 1 MHz), where the rows still
+pending are served and every pixel that has not fired is locked.
+
+A locked pixel's cathode is grounded and its anode is joined to V_EH, so
+the photodiode delivers its current into V_EH until the next frame.
+
+5.2 Trim search
+---------------
+
+A trim search runs under a uniform reference photocurrent, with row 0 as
+the reference pixel, and starts on a rising edge of trim_start once the
+power-up hold has ended. The other 15 pixels are locked again right after
+each reset, so only the reference senses. For each bit of vth_code from
+the top, the controller sets the trial code, holds reset for the settle
+count so that the ladder tap and the V_th line recover from the code step,
+counts cycles from the release of reset to the reference's synchronised
+request, and subtracts its fixed synchroniser latency. The bit is kept if
+the count does not exceed trim_target. The next code up is then measured
+as well, and the code of the two whose count is closer to the target is
+given on trim_code, with trim_done high, for fusing. The column then
+harvests again. Section 10 gives the production procedure.
+
+9. Column model
+===============
+
+model/column_model.sv is a real-number SystemVerilog model of the column
+for chip simulation. Its digital ports are those of the transistor column
+as column_ctrl sees them, so the controller connects to it unchanged. After
+reset each pixel's node starts at vdd_pix and falls with its photocurrent
+and the leakage off V_n,
+
+    t_fire = C_int (vdd_pix - V_th(code)) / (I_ph + I_leak) + d(S),    S = (I_ph + I_leak) / C_int
+
+where d(S) is the comparator delay from the crossing to the row line,
+interpolated in log S between the measured points and held at the end
+points outside them. A change of code or photocurrent before the firing
+restarts the equation from the node's present voltage. A fired pixel pulls
+its row line, and its column line once ack_row is high, and each line
+reaches the controller after its line and shifter delay. A line reads
+released while it is precharged. lock_row and lock_col together lock a
+pixel, reset clears it, and a locked pixel delivers its photocurrent into
+V_EH.
+
+The model bench takes every parameter from block runs at the corner it
+runs at, through the same netlists as the other benches, and writes them
+into a parameter file that the model reads. The parameters come from the
+runs in the following table.
+
+======================== ==================================================================
+Parameter                Block run
+======================== ==================================================================
+vdd_pix                  the corner's supply (the reset level that the equation assumes)
+C_int                    replica pixel with its photodiode, held ramps of +-20 mV over
+                         100 us, C = (I_down - I_up) / (2 dV/dt)
+I_leak                   the same replica with V_n held at 0.78 vdd_pix
+V_th at codes 0 to 15    operating point of the ladder, buffer and mirror at every code
+d(S)                     pixel with its lines at 5 pA, 50 pA, 500 pA and 5 nA, released
+                         from 40 mV above the line
+row and column delay     row line starting to fall to req_row, and ack_row to req_col,
+                         in the 5 nA run
+======================== ==================================================================
+
+The comparator trips 1 to 3 mV above the line at tt and up to 15 mV above
+it at fast at 5 pA, so d(S) is negative at the slowest slopes. The bench
+then simulates one transistor pixel at 500 pA with its lines and the
+shared parts and compares T_int, runs a 5 pA to 5 nA frame of the model
+with the real controller in Icarus and counts rows reported out of
+photocurrent order or never reported, and runs the column bench's own
+frame to time the model. The model's defaults are the tt fit, so that a
+chip simulation without a parameter file runs at typical.
+
+6. Electrical characteristics
+=============================
+
+The three sign-off corners are given in the following table.
+
+====== ======= ======= ========== ====== ===============
+Corner Process vdd_pix vdd_periph Temp   Resistors, caps
+====== ======= ======= ========== ====== ===============
+tt     tt      0.45 V  1.80 V     27 C   typical
+slow   ss      0.40 V  1.98 V     0 C    high
+fast   ff      0.55 V  1.62 V     70 C   low
+====== ======= ======= ========== ====== ===============
+
+The following table gives every row of the specification at each corner,
+from spec/table.md and spec/values.csv of the CI run of ``.ci/run`` on
+commit 03da19c (clean clone, empty HOME, 8 cores). In every transistor
+figure the pixel is the C-only extraction of its layout and every other
+block is its schematic (signoff words these "on the schematic"). The logic
+figures come from Icarus and the stock OpenROAD flow, and the model figures
+from the model bench.
+
+========================================= ========== ========= ========= ========= =========== =================
+Characteristic                            Limit      tt        slow      fast      Source      Status
+========================================= ========== ========= ========= ========= =========== =================
+Column function, faults (50 pA to 5 nA)   0          0         0         0         extracted   met
+T_int error, 50 to 500 pA                 10%        6.03%     9.27%     8.64%     extracted   met
+Untrimmed FPN at 500 pA, one sigma        4%         2.82 to   4.21 to   4.52 to   extracted,  missed
+                                                     4.97%     22.91%    8.70%     10 samples
+Coarsest tap step, worst of 10 samples    4%         3.09%     3.12%     3.02%     schematic   met
+Phase margin, worst loop                  60 deg     62.8 deg  78.0 deg  61.3 deg  extracted   met
+Comparator noise over gain                2 mV       0.355 mV  0.488 mV  0.519 mV  extracted   met
+Request delay at 1 nA                     20 us      30.14 us  38.39 us  24.91 us  extracted   missed
+Harvest share at 1 nA, V_EH 0.15 V        90%        99.95%    99.998%   97.76%    extracted   met
+Trimmed T_int error at 500 pA             4%         0.25%     1.50%     1.75%     extracted   met
+Untrimmed T_int error at 500 pA           reported   17.75%    19.00%    24.00%    extracted   reported
+Pixel-supply power, all sensing           4 nW (tt)  2.93 nW   1.99 nW   60.2 nW   extracted   met at tt
+Model against transistors, T_int 500 pA   3%         0.011%    0.271%    0.011%    model       met
+Model order errors, 5 pA to 5 nA          0, stretch 0         0         0         model       met
+V_th line error at a 5 nA crossing        0.5%       0.454%    1.510%    1.520%    extracted   missed
+Settling after a supply ramp              1,048.6 ms 1.29 ms   262.8 ms  0.30 ms   schematic   met
+Logic bench failures                      0          0                             Icarus      met
+Outputs unknown after reset               0          0                             Icarus      met
+Flow routing and DRC violations           0          1                             flow        missed
+Worst setup or hold slack, 5% derate      0 ns                 0.397 ns  0.161 ns  flow        met
+========================================= ========== ========= ========= ========= =========== =================
+
+The FPN row has no figure at slow and fast because 2 samples at each found
+no operating point; the figures given are those of the other samples
+(section 8). The power row is set at tt only, and the figures at slow and
+fast are given for information. The controller's own cases in Icarus
+(dim pixels served, reset, stuck and mute rows, order, fuse latch, time-out,
+start and event time) all end with no failure.
+
+7. Supply currents
+==================
+
+The idle currents with all 16 pixels sensing and none firing come from the
+power bench of the same CI run, averaged over 1 ms after reset release.
+The peripheral figure is the whole vdd_periph current of the bench: load_bias,
+the pixels' latches and drivers, the level shifters and the kit buffers
+that the bench puts around the controller.
+
+============================== ========= ========= =========
+Supply                         tt        slow      fast
+============================== ========= ========= =========
+vdd_pix current, idle          6.51 nA   4.98 nA   109.5 nA
+vdd_pix power, idle            2.93 nW   1.99 nW   60.2 nW
+vdd_periph current, idle       34.5 nA   32.5 nA   288.9 nA
+vdd_pix current during reset,  -0.03 nA  -0.15 nA  0.11 nA
+above idle, each pixel
+============================== ========= ========= =========
+
+At fast the pixel supply current is dominated by the zero-bias leakage of
+the lvt devices at 70 C and by the ladder string, whose current follows
+the same leakage.
+
+8. Typical curves
+=================
+
+The curves below come from the same CI run, drawn by doc/plot_datasheet.py
+from its run folders. T_int against photocurrent is shown at the three
+corners against the equation with that corner's measured C_int and tap
+voltage. At high photocurrent the request delay adds to T_int, most at
+slow.
+
+.. image:: datasheet_tint.png
+
+The untrimmed FPN at 500 pA over the 10 mismatch samples of each corner is
+shown below. A cross marks a sample that found no operating point.
+
+.. image:: datasheet_fpn.png
+
+The request delay at 1 nA at the three corners is shown below.
+
+.. image:: datasheet_delay.png
+
+The trim search at 500 pA is shown below, with the code of each trial.
+
+.. image:: datasheet_trim.png
+
+The drawn pixel (2228.5 um2, with the 1 pF MIM over its devices) and the
+routed controller from the stock flow are shown below.
+
+.. image:: pixel_layout.png
+
+.. image:: column_ctrl_layout.png
+
+The model bench's own figures at the three corners, from the same CI run,
+are given in the following table. The model runs the column bench's frame
+(16 photocurrents from 50 pA to 5 nA) in about 0.27 s of CPU, against
+about 600 s for the transistor column bench at tt (doc/bench_times.rst),
+some 2,000 times faster.
+
+=================================== ========== ========== ==========
+Model bench                         tt         slow       fast
+=================================== ========== ========== ==========
+T_int at 500 pA, model              470.10 us  474.96 us  495.20 us
+T_int at 500 pA, transistors        470.15 us  476.25 us  495.15 us
+Model CPU on the column frame       0.267 s    0.252 s    0.290 s
+CPU of the block runs               60.7 s     75.3 s     64.3 s
+=================================== ========== ========== ==========
+
+10. Production trim
+===================
+
+The threshold code is trimmed once per column under a uniform reference
+light of 500 pA per pixel, at 1 MHz, with trim_target at 400 counts and a
+settle count of 16,384 cycles, and trim_code is fused. doc/trim_procedure.rst
+gives the procedure, the origin of the settle count and the trim bench's
+trials. At the default code the reference count lies 17.75 to 24% above
+the target, and after trim within 0.25 to 1.75% of it.
+
+11. Open items
+==============
+
+The following rows are missed, and each stands in signoff/pending with its
+reason and its recorded attempts in runs/.
+
+- Request delay. The first stage needs 15 to 25 us to bring out1 from its
+  clamp to the next stage's trip, and out1's wiring adds about 1.8 us per
+  fF, so the request takes 24.9 to 38.4 us against 20 us. It adds to every
+  T_int at high photocurrent (section 8).
+- Untrimmed FPN. 5 of the 10 samples at tt lie above 4%, slow and fast are
+  worse, single pixels fire far too early in some samples, and 4 of the 30
+  samples find no operating point.
+- V_th line error. 0.454% at tt meets 0.5%, but 1.51% at slow and 1.52% at
+  fast do not. At slow the tap is still settling from the code step as the
+  controller comes up.
+- Flow violations. The router's DRC check on the final database reports
+  one marker on li1 inside a kit cell at its output pin, which the
+  router's own count, the antenna check and the platform's KLayout deck do
+  not report. It has not been traced.
+- Crossed corners. At sf, 0 C and 0.40 V load_bias has no loop gain and the
+  request takes 36.1 us, and at ff, 70 C and 0.40 V the pixel trips about
+  1 us before its crossing (doc/crossings.rst).
+- Verification time. The whole sign-off takes more than its budget of 200
+  minutes of one thread and 30 minutes of CI on 8 cores
+  (doc/bench_times.rst).
