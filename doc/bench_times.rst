@@ -15,8 +15,9 @@ it is a wall time under load.
 2. Time of each bench
 =====================
 
-The following table gives the time of each bench in the final CI run,
-``.ci/run`` on commit e6c9e11: the number of runs, the longest run and
+The following table gives the time of each bench in the CI run of
+``.ci/run`` on commit e6c9e11, before the trim, model, logic and flow
+benches were added: the number of runs, the longest run and
 their sum. These are wall times of single runs (from each run folder's
 deck and log), with up to eight runs at once on 8 cores, where one run
 took about its own CPU time.
@@ -140,6 +141,88 @@ analysis time is spent loading the device models (ngspice rusage).
 
 4. The CI runs
 ==============
+
+The CI run of ``.ci/run`` on commit 03da19c, which added the trim bench,
+the model bench, the logic bench and the flow, took 3,455 s of wall time
+(58 minutes) and 18,745 s of user time (312 minutes) on 8 cores, with
+another job using two of the cores (a flow being tuned) for the whole
+run. Its spec check of signoff/dome_spike.toml took 3,266 s and its faults
+103 s. The single runs took about 1.5 times their time in the run on
+commit e6c9e11 (column 949 to 1,029 s against 612 to 649 s, uniform
+samples up to 590 s against 397 s), because the flow runs on every core
+alongside the simulations. The following table gives each bench's runs,
+longest run and sum in that run (wall times of single runs, as in
+section 2), with the user CPU that the command benches print.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 18 14 20
+
+   * - Bench
+     - Runs
+     - Longest run
+     - Sum
+     - Own CPU figure
+   * - uniform
+     - 30
+     - 590 s (tt)
+     - 199 min
+     -
+   * - column
+     - 3
+     - 1,029 s (slow)
+     - 50 min
+     -
+   * - trim
+     - 3
+     - 677 s (fast)
+     - 31 min
+     - 454 to 532 s a corner
+   * - flow
+     - 1
+     - 1,003 s
+     - 17 min
+     - 3,113 s of user CPU on 8 threads
+   * - ladder
+     - 33
+     - 65 s (slow)
+     - 21 min
+     -
+   * - delay
+     - 3
+     - 269 s (slow)
+     - 13 min
+     -
+   * - power
+     - 3
+     - 216 s (slow)
+     - 10 min
+     -
+   * - model
+     - 3
+     - 82 s (slow)
+     - 3.5 min
+     - 61 to 75 s of block runs a corner
+   * - harvest, noise, stability
+     - 9
+     - 49 s
+     - 3 min
+     -
+   * - logic, frame_timeout (Icarus)
+     - 2
+     - 24 s
+     - 0.7 min
+     -
+
+The budget of 200 minutes of one thread, 15 minutes a run and 30 minutes
+of CI on 8 cores is missed. Measured alone, the flow takes 2,207 to 2,363 s
+of user CPU (653 to 699 s of wall on 8 cores, 1,224 s on 2 cores), the trim
+bench 324 to 421 s a corner and the model bench 52 to 73 s a corner, so
+the new benches add about 60 minutes to the 175 to 231 minutes of the run
+before, and the flow alone is over 15 minutes of wall on 2 cores.
+
+5. Earlier CI runs
+==================
 
 The final run of ``.ci/run``, on commit e6c9e11 in a clean clone with an
 empty HOME on 8 cores, took 1,477 s of wall time (25 minutes) and 10,436 s
