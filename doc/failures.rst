@@ -551,13 +551,18 @@ kept outside the project.
 5. Controller flow
 ==================
 
-5.1 One DRC marker of the router's check (open)
-    drt::check_drc on the final database reports one marker on li1 inside
-    the kit cell sky130_fd_sc_hd__nor2b_1 at its output pin. The detailed
-    router's own count ended at 0, check_antennas found 0 and the
-    platform's KLayout DRC deck found no marker on the final GDS. The
-    marker is counted in flow.violations, so the row is missed until it is
-    traced. Run: signoff sim flow.
+5.1 One DRC marker of the router's check
+    With the flow's stock settings, drt::check_drc on the final database
+    reported one marker on li1 at the output pin of a nor2b_1, where the
+    router's access via pad overlaps the leg of the L-shaped pin by 0.12
+    by 0.065 um. The merged li1 is one legal polygon, the platform's
+    KLayout deck and the router's own count found nothing, and moving the
+    via by 0.06 um removes the marker, so it is taken for a checker
+    artefact. With the present settings (item 5.5) the check finds no
+    marker. That is because placement and routing changed, not because of
+    a fix, and the count is unchanged, so such a marker would be counted
+    again. Run: signoff sim flow, then drt::check_drc with -box around the
+    cell (runs/flow.md, section 4).
 
 5.2 DRC markers after extraction
     drt::check_drc run after extract_parasitics in the same OpenROAD session
@@ -577,9 +582,13 @@ kept outside the project.
     it. Run: signoff sim flow.
 
 5.5 Flow routing time (open)
-    Detailed routing of the 4,211 cells costs about 1,770 s of CPU, most
-    of the flow's 2,360 s, with about 1,800 to 2,000 violations at the
-    router's first iteration even at 25% utilisation, and pin access run
-    twice. Timing-driven placement was turned off, since it took four
-    times as long with hundreds of nanoseconds of setup slack at 1 MHz.
-    Run: signoff sim flow on 8 and on 2 cores.
+    Detailed routing of the 4,211 cells cost about 1,770 s of CPU, most of
+    the flow's 2,360 s, with pin access computed twice and about 2,200
+    violations at the router's first iteration. Pin access costs a great
+    deal per master (fa_1 44 s, a flop 15 s, a NAND gate under 1 s), so
+    adders are left to plain gates, the costliest masters are kept out of
+    synthesis, routability-driven placement is off, met1 and met2 get
+    more global routing reserve, and the detailed router reuses the
+    global route's access points. The flow then takes about 1,890 s of CPU
+    and 1,110 s of wall on 2 cores, still over the 15 minutes a run.
+    Run: flow/run.sh on 2 cores (runs/flow.md, attempts 1 to 3).
