@@ -142,6 +142,18 @@ analysis time is spent loading the device models (ngspice rusage).
 4. The CI runs
 ==============
 
+The last CI run, on commit 51e3cd3 (the flow settings of runs/flow.md,
+attempt 3), took 3,048 s of wall time (51 minutes) and 18,278 s of user
+time (305 minutes) on 8 cores, again with another job on two cores for
+most of it. Its spec check took 2,835 s and its faults 132 s, and every
+figure but the flow's was the same as in the run below. Its single runs
+took: uniform 30 samples 178 min (longest 556 s, slow), column 946 / 973
+/ 894 s (tt / slow / fast), trim 571 / 575 / 681 s (its own ngspice CPU
+504 / 498 / 605 s), flow 847 s (2,403 s of user CPU on 8 threads), ladder
+33 runs 14 min, delay 212 / 226 / 211 s, power 161 / 180 / 181 s, model 59
+/ 71 / 57 s, harvest 30 s, comparator_noise 8 s, stability 3 s, logic 22 s
+and frame_timeout 20 s a run.
+
 The CI run of ``.ci/run`` on commit 03da19c, which added the trim bench,
 the model bench, the logic bench and the flow, took 3,455 s of wall time
 (58 minutes) and 18,745 s of user time (312 minutes) on 8 cores, with

@@ -248,7 +248,7 @@ fast   ff      0.55 V  1.62 V     70 C   low
 
 The following table gives every row of the specification at each corner,
 from spec/table.md and spec/values.csv of the CI run of ``.ci/run`` on
-commit 03da19c (clean clone, empty HOME, 8 cores). In every transistor
+commit 51e3cd3 (clean clone, empty HOME, 8 cores). In every transistor
 figure the pixel is the C-only extraction of its layout and every other
 block is its schematic (signoff words these "on the schematic"). The logic
 figures come from Icarus and the stock OpenROAD flow, and the model figures
@@ -275,8 +275,8 @@ V_th line error at a 5 nA crossing        0.5%       0.454%    1.510%    1.520% 
 Settling after a supply ramp              1,048.6 ms 1.29 ms   262.8 ms  0.30 ms   schematic   met
 Logic bench failures                      0          0                             Icarus      met
 Outputs unknown after reset               0          0                             Icarus      met
-Flow routing and DRC violations           0          1                             flow        missed
-Worst setup or hold slack, 5% derate      0 ns                 0.397 ns  0.161 ns  flow        met
+Flow routing and DRC violations           0          0                             flow        met
+Worst setup or hold slack, 5% derate      0 ns                 0.468 ns  0.157 ns  flow        met
 ========================================= ========== ========= ========= ========= =========== =================
 
 The FPN row has no figure at slow and fast because 2 samples at each found
@@ -381,10 +381,6 @@ reason and its recorded attempts in runs/.
 - V_th line error. 0.454% at tt meets 0.5%, but 1.51% at slow and 1.52% at
   fast do not. At slow the tap is still settling from the code step as the
   controller comes up.
-- Flow violations. The router's DRC check on the final database reports
-  one marker on li1 inside a kit cell at its output pin, which the
-  router's own count, the antenna check and the platform's KLayout deck do
-  not report. It has not been traced.
 - Crossed corners. At sf, 0 C and 0.40 V load_bias has no loop gain and the
   request takes 36.1 us, and at ff, 70 C and 0.40 V the pixel trips about
   1 us before its crossing (doc/crossings.rst).

@@ -592,3 +592,13 @@ kept outside the project.
     global route's access points. The flow then takes about 1,890 s of CPU
     and 1,110 s of wall on 2 cores, still over the 15 minutes a run.
     Run: flow/run.sh on 2 cores (runs/flow.md, attempts 1 to 3).
+
+5.6 Detailed route stopped after antenna repair
+    With one site of cell padding, antenna repair added 2 diodes, and the
+    second detailed route, told to reuse the global route's access points,
+    found none for them and stopped on an assertion. The bench then fails.
+    Dropping -no_pin_access avoids it at about 3 CPU minutes (attempt 5),
+    but the landed settings are those of attempt 3, which still reuse the
+    access points, so a change that makes antenna repair add diodes will
+    stop the flow. Run: flow/run.sh on 2 cores (runs/flow.md, attempts 4
+    and 5).

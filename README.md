@@ -27,7 +27,7 @@ The comparator in each pixel is an nfet_01v8_lvt pair (16 um2 a side) on a 0.2 n
 
 ## 2. Results
 
-The table below is spec/table.md of a run of `.ci/run` on commit 03da19c, in a clean clone with an empty HOME, which took 58 minutes on 8 cores (with another job sharing the machine) and ended with exit status 0 (dome_spike SIGNOFF OPEN, pixel SIGNOFF PASS, all four planted faults caught, 164 tests passed). In the column benches the pixel is the C-only extraction of layout/pixel.tcl, and every other block is its schematic; signoff words each status of this configuration (of kind models) "on the schematic". The model rows come from the model bench, the logic rows from Icarus, and the flow rows from the stock OpenROAD flow. Every row that the run missed stands in signoff/pending with its reason. The FPN row has no figure because 4 of its 30 runs found no operating point; the 26 others gave 2.82 to 4.97% at tt, 4.21 to 22.91% at slow and 4.52 to 8.70% at fast (runs/fpn.md, attempt 6). doc/datasheet.rst gives every row at each corner, the supply currents and the typical curves.
+The table below is spec/table.md of a run of `.ci/run` on commit 51e3cd3, in a clean clone with an empty HOME, which took 51 minutes and 305 minutes of user time on 8 cores (with another job on two of the cores for part of the run) and ended with exit status 0 (dome_spike SIGNOFF OPEN, pixel SIGNOFF PASS, all four planted faults caught, 164 tests passed). In the column benches the pixel is the C-only extraction of layout/pixel.tcl, and every other block is its schematic; signoff words each status of this configuration (of kind models) "on the schematic". The model rows come from the model bench, the logic rows from Icarus, and the flow rows from the stock OpenROAD flow. Every row that the run missed stands in signoff/pending with its reason. The FPN row has no figure because 4 of its 30 runs found no operating point; the 26 others gave 2.82 to 4.97% at tt, 4.21 to 22.91% at slow and 4.52 to 8.70% at fast (runs/fpn.md, attempt 6). doc/datasheet.rst gives every row at each corner, the supply currents and the typical curves.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -48,9 +48,9 @@ The table below is spec/table.md of a run of `.ci/run` on commit 03da19c, in a c
 | Stretch: pixels fire in photocurrent order from 5 pA to 5 nA (model) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic (stretch) |
 | Failures of the self-checking logic bench around the column model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Routing and DRC violations of the logic after the stock flow | at most 0 | 1 |  | tt | 1 | 1 | missed |
-| Worst setup or hold slack at the slow corner, 5% derate | at least 0 | 0.3971 | ns | tt | 0.3971 | 0.3971 | met |
-| Worst setup or hold slack at the fast corner, 5% derate | at least 0 | 0.1611 | ns | tt | 0.1611 | 0.1611 | met |
+| Routing and DRC violations of the logic after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup or hold slack at the slow corner, 5% derate | at least 0 | 0.4675 | ns | tt | 0.4675 | 0.4675 | met |
+| Worst setup or hold slack at the fast corner, 5% derate | at least 0 | 0.1571 | ns | tt | 0.1571 | 0.1571 | met |
 | Pixels firing at 5.79 ms (50 pA, 0.55 V, code 15) and at 40 ms (5 pA) are reported before the frame time-out | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Ladder and V_th line settled after a supply ramp from zero, within the controller's power-up hold of 1048576 cycles at 1 MHz | at most 1048576 | 2.6285e+05 | us | slow | 295.55 | 2.6285e+05 | met on the schematic |
 | V_th line error 40 us after reset release, where a 5 nA pixel crosses, as a share of VDD - V_tap, all 16 pixels resetting (transistors) | at most 0.5 | 1.5202 | % | fast | 0.45441 | 1.5202 | missed on the schematic |
@@ -80,7 +80,7 @@ The following table sets the rows that the drawn pixel moves beside the schemati
 
 The comparator's offset is 4.37 mV (one sigma over 10 samples at tt, schematic, `signoff sim ... comparator_noise --corner tt --samples 10`). Schematic column runs of this comparator were started with `--schematic` and ran past their 30-minute limit on a loaded machine, so the column rows have no schematic figure here.
 
-The column now meets its function and T_int accuracy at tt, slow and fast on the extraction, with noise, harvest, stability, power, the ladder rows and the trim (1.75% worst after trim, 17.75 to 24% before). The real-number model agrees with the transistor pixel within 0.27% at 500 pA and runs the column bench's frame some 2,000 times faster, and the controller passes its logic bench, its reset test and the stock OpenROAD flow with positive slack at slow and fast. Four rows are missed. The flow's routed controller has one marker in the router's DRC check, on li1 inside a kit cell, which the router's own count and the platform's KLayout deck do not report and which has not been traced. The request takes 24.9 to 38.4 us against 20 us, set by the first stage, whose out1 must travel from its clamp to the second stage's trip; the comparator is drawn as one group, which keeps out1, out2 and detect_n at 2.7 to 3.6 fF of wiring in 2229 um2. Under a uniform 500 pA every pixel fires since vsp got its follower, but FPN is 2.8 to 5.0% at tt and higher at slow and fast, where single pixels fire far too early in some mismatch samples. The V_th line error meets its 0.5% at tt only. doc/failures.rst keeps these with what is known of their causes, runs/ records the attempts, and doc/crossings.rst the crossed corners. The frame below is the column run at tt of the CI run, drawn by doc/plot_frame.py from its frame.txt: each pixel fires at its node's crossing of V_tap.
+The column now meets its function and T_int accuracy at tt, slow and fast on the extraction, with noise, harvest, stability, power, the ladder rows and the trim (1.75% worst after trim, 17.75 to 24% before). The real-number model agrees with the transistor pixel within 0.27% at 500 pA and runs the column bench's frame some 2,000 times faster, and the controller passes its logic bench, its reset test and the stock OpenROAD flow with positive slack at slow and fast. Three rows are missed. The request takes 24.9 to 38.4 us against 20 us, set by the first stage, whose out1 must travel from its clamp to the second stage's trip; the comparator is drawn as one group, which keeps out1, out2 and detect_n at 2.7 to 3.6 fF of wiring in 2229 um2. Under a uniform 500 pA every pixel fires since vsp got its follower, but FPN is 2.8 to 5.0% at tt and higher at slow and fast, where single pixels fire far too early in some mismatch samples. The V_th line error meets its 0.5% at tt only. doc/failures.rst keeps these with what is known of their causes, runs/ records the attempts, and doc/crossings.rst the crossed corners. The frame below is the column run at tt of the CI run, drawn by doc/plot_frame.py from its frame.txt: each pixel fires at its node's crossing of V_tap.
 
 ![One frame at tt](doc/column_frame_tt.png)
 

@@ -10,12 +10,13 @@ The earlier run with the stock settings took 2,362 s of user CPU and 653 s of wa
 
 | Stage | User CPU (s) | Content |
 |---|---|---|
-| Synthesis | 24 | yosys and ABC |
-| Placement | 100 | routability-driven global placement 65 s |
+| Synthesis | 26 | yosys and ABC |
+| Floorplan | 10 | |
+| Placement | 111 | routability-driven global placement 65 s |
 | Clock tree | 21 | |
 | Global route | 365 | pin access 314 s, incremental repair and routing about 50 s |
-| Detailed route | 1,772 | pin access 386 s, six iterations 1,386 s |
-| Final report | 19 | |
+| Detailed route | 1,772 | pin access 386 s, then six iterations |
+| Fill and final report | 29 | |
 
 Pin access ran twice, once ahead of the global route and again inside the detailed router. The detailed router's first iteration ended with 2,244 violations, 1,253 of them met1 shorts, and the next two iterations each cost as much as the first.
 
@@ -40,31 +41,36 @@ The sum over the 136 masters of the clock tree database was 226 s, and fa_1 alon
 
 ## 2. Attempts
 
-Each attempt is listed with what was changed, what it gave and what it cost.
+Each attempt is listed with what was changed, what it gave and what it cost. Attempts 3 to 5 are full runs of `flow/run.sh`, and their CPU and wall times include the antenna and DRC checks and both STA corners.
 
 | No. | Change | Result | CPU, wall |
 |---|---|---|---|
-| 1 | Stock settings, up to the clock tree (`make cts`), 2 cores | 3,904 cells from synthesis. Global placement took 71 s of the 182 s. | 182 s, 231 s |
+| 1 | Stock settings, up to the clock tree (`make cts`) | 3,904 cells from synthesis. Global placement took 71 s of the 182 s. | 182 s, 231 s |
 | 2 | From attempt 1: FASTROUTE_TCL with layer adjustments, and `-no_pin_access` in DETAILED_ROUTE_ARGS (`make do-5_1_grt do-5_2_route`) | The layer adjustments had no effect, because FASTROUTE_TCL is read at the floorplan and kept in the database. The detailed router skipped pin access and its first iteration ended with the same 2,244 violations, type by type, as the run that computed pin access again. The run was stopped after that iteration. | global route 492 s (pin access 428 s), first iteration 406 s |
-| 3 | Full run (`flow/run.sh`): adders left to plain gates (ADDER_MAP_FILE empty), the expensive masters of section 1 in DONT_USE_CELLS, routability-driven placement off, met1 and met2 adjustments of 0.5 and 0.4 in FASTROUTE_TCL, and `-no_pin_access` | 4,554 cells besides fill and tap. 242 unique instances (227 before). Pin access 359 s. Global route usage of met3 and met4 went from 7% and 12% to 21% and 22%. The first routing iteration ended with 1,753 violations (807 met1 shorts). Iterations: 1,753, 779, 730, 60, 2, 2, 0. violations 0, slack_slow_ns 0.4675, slack_fast_ns 0.1571. | flow 1,885 s, 1,111 s; run.sh with checks and STA 1,929 s, 1,157 s |
+| 3 | Adders left to plain gates (ADDER_MAP_FILE empty), the expensive masters of section 1 in DONT_USE_CELLS, routability-driven placement off, met1 and met2 adjustments of 0.5 and 0.4 in FASTROUTE_TCL, and `-no_pin_access` | 4,554 cells besides fill and tap, 242 unique instances (227 before). Pin access 359 s. Global route usage of met3 and met4 rose from 7% and 12% to 21% and 22%. Violations by iteration: 1,753 (807 met1 shorts), 779, 730, 60, 2, 2, 0. violations 0, slack_slow_ns 0.4675, slack_fast_ns 0.1571. | 1,929 s, 1,157 s |
+| 4 | As 3, with one site of cell padding in global and detailed placement and adjustments of 0.6 and 0.45 | Pin access 184 s. Violations by iteration: 1,132 (375 met1 shorts), 279, 202, 3, 0, in 709 s of CPU. Antenna repair then added 2 diodes, and the second detailed route, without pin access, stopped on an assertion in its guide processing, because the diodes had no access points. | flow 1,100 s, 662 s up to the crash |
+| 5 | As 4 without `-no_pin_access` | 4,567 cells besides fill and tap. The same routing as attempt 4, then 2 diodes and a second detailed route of about 310 s of CPU, with pin access. violations 0, slack_slow_ns 0.5716, slack_fast_ns 0.1761. | 1,711 s, 1,090 s |
 
-Attempt 3 is the bench's present configuration. Its stages are listed below.
+flow/config.mk holds the settings of attempt 3, with which the bench ran in CI. Attempts 4 and 5 were made after that CI run had started and have not landed. Attempt 4 shows a hazard of attempt 3's `-no_pin_access`: where antenna repair adds diodes, the second detailed route has no access points for them and stops on an assertion, and the bench then fails. Attempt 3 ran to its end, so its antenna repair cannot have added any.
+
+The violations that hold the router up were listed by a detailed route of attempt 3's global route database, stopped after its second iteration (`detailed_route -no_pin_access -droute_end_iter 1 -output_drc`, 644 s of user CPU, 352 s of wall time). Of its 779 markers, 571 were met1 shorts (556 between two signal nets and 15 against the power grid), 158 were met1 spacing, 47 were on met2, 2 on met4 and 1 was a met1 minimum hole. None involved a cell obstruction. The shorts sit in pin-dense spots, with three to five markers for each crossing, so they are local met1 congestion around the access vias of neighbouring cells. That led to the padding of attempt 4.
+
+The stages of attempt 5 are listed below.
 
 | Stage | User CPU (s) | Wall (s) |
 |---|---|---|
-| Synthesis | 28 | 30 |
-| Floorplan | 12 | 14 |
-| Placement | 51 | 45 |
-| Clock tree | 20 | 19 |
-| Global route, with pin access and incremental repair | 422 | 222 |
-| Detailed route | 1,292 | 712 |
-| Fill and final report | 34 | 33 |
+| Synthesis | 29 | 28 |
+| Floorplan | 13 | 12 |
+| Placement | 47 | 37 |
+| Clock tree | 21 | 19 |
+| Global route, with pin access and incremental repair | 251 | 138 |
+| Detailed route, antenna repair and second detailed route | 1,243 | 706 |
+| Fill and final report | 38 | 41 |
+| Checks and STA | 43 | 50 |
 
-The bench now takes 32 CPU minutes against 39, and 19 minutes of wall time against 20 on 2 cores. It does not meet the aim of 10 CPU minutes or the run limit of 15 minutes of wall time. Every routing iteration still costs about 5 CPU minutes while its count of violations is in the hundreds, and pin access once costs 6.
+The bench now takes 29 CPU minutes against 39 (on 8 cores), and 18 minutes of wall time against 20 on 2 cores. It does not meet the aim of 10 CPU minutes or the run limit of 15 minutes of wall time. Pin access runs three times (global route, detailed route, and the detailed route after antenna repair), at about 3 CPU minutes each, and the first four routing iterations cost 3 to 4 CPU minutes each.
 
-The violations that hold the router up were listed by a detailed route of attempt 3's global route database, stopped after its second iteration (`detailed_route -no_pin_access -droute_end_iter 1 -output_drc`, 644 s of user CPU, 352 s of wall time). Of its 779 markers, 571 were met1 shorts (556 between two signal nets and 15 against the power grid), 158 were met1 spacing, 47 were on met2, 2 on met4 and 1 was a met1 minimum hole. None involved a cell obstruction. The shorts sit in pin-dense spots, with three to five markers for each crossing, so they are local met1 congestion around the access vias of neighbouring cells.
-
-Settings that change what the rows judge were not used. SKIP_INCREMENTAL_REPAIR would leave out the hold repair on global route parasitics that slack_fast_ns rests on, and it saves under a minute because most of that stage is pin access.
+The next steps not yet tried are to repair antennas with a margin in the global route stage, so that the second detailed route is not needed (about 5 CPU minutes), and to try two sites of padding. Settings that change what the rows judge were not used. SKIP_INCREMENTAL_REPAIR would leave out the hold repair on global route parasitics that slack_fast_ns rests on, and it saves under a minute because most of that stage is pin access. SKIP_ANTENNA_REPAIR_POST_DRT would leave the antenna violations that check_antennas counts.
 
 ## 3. RTL changes that would cut cells
 
@@ -90,4 +96,4 @@ The evidence is that the marker is an artefact of the checker and not a violatio
 - drt::check_drc with -box around the cell reproduces the marker from the database, and from a DEF of it. With only the via moved 0.06 um to the right, which puts the pad inside the leg, the marker is gone.
 - Five Y pins of nor2b_1 in that run had their access via at exactly this point of the cell, three of them in orientation FS like _3603_. Only _3603_ was marked. The detailed router's own count ended at 0.
 
-No setting was looked for, because the geometry is legal. In attempt 3 the check found no marker, and one nor2b_1 still has its access via at this point. The marker is gone because placement and routing changed, not because of a fix. The count was left as it is, so a marker of this kind would be counted again.
+No setting was looked for, because the geometry is legal. In attempts 3 and 5 the check found no marker, and in each one nor2b_1 still has its access via at this point. The marker is gone because placement and routing changed, not because of a fix. The count was left as it is, so a marker of this kind would be counted again.
