@@ -152,7 +152,10 @@ took: uniform 30 samples 178 min (longest 556 s, slow), column 946 / 973
 504 / 498 / 605 s), flow 847 s (2,403 s of user CPU on 8 threads), ladder
 33 runs 14 min, delay 212 / 226 / 211 s, power 161 / 180 / 181 s, model 59
 / 71 / 57 s, harvest 30 s, comparator_noise 8 s, stability 3 s, logic 22 s
-and frame_timeout 20 s a run.
+and frame_timeout 20 s a run. These single runs add up to 308 minutes,
+about the 305 minutes of user time of the whole run, against the budget
+of 200 minutes of one thread, and the run took 51 minutes against 30 on
+8 cores, so both budgets are missed.
 
 The CI run of ``.ci/run`` on commit 03da19c, which added the trim bench,
 the model bench, the logic bench and the flow, took 3,455 s of wall time

@@ -548,6 +548,18 @@ kept outside the project.
     code. The bench now waits for trim_done to fall before it waits for it
     to rise. Run: Icarus 13 on the logic bench.
 
+4.16 Singular matrix in the model bench's runs without a grant
+    ack_row floated in the model bench's delay runs that give no grant,
+    the matrix was singular and the operating point fell back to a
+    transient start. ack_row is tied to ground in those runs. Run:
+    signoff sim model at tt.
+
+4.17 No pixel fired in the model under Verilator
+    The model cleared its photocurrents in an initial block, which
+    Verilator can run after the testbench has set them. The model now
+    relies on the default of 0.0. Run: Verilator build of the model
+    bench's frame testbench.
+
 5. Controller flow
 ==================
 
@@ -602,3 +614,9 @@ kept outside the project.
     access points, so a change that makes antenna repair add diodes will
     stop the flow. Run: flow/run.sh on 2 cores (runs/flow.md, attempts 4
     and 5).
+
+5.7 Global routing reserve without effect
+    Layer adjustments given for the routing stages alone changed nothing,
+    because the flow reads FASTROUTE_TCL at the floorplan and keeps it in
+    the database. The file is set in flow/config.mk and the flow runs from
+    the floorplan. Run: flow stages on 2 cores (runs/flow.md, attempt 2).

@@ -25,6 +25,14 @@ CORNERS = ("tt", "slow", "fast")
 COLOURS = {"tt": "tab:blue", "slow": "tab:red", "fast": "tab:green"}
 
 
+def finish(figure, axes, title, path):
+    axes.legend(fontsize=7)
+    axes.set_title(title, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
+    plt.close(figure)
+
+
 def column_points(folder):
     """Photocurrent, T_int and the equation's T_int of each row of one column run."""
     log = (folder / "run.log").read_text()
@@ -61,11 +69,7 @@ def plot_tint(spec, out, run):
     axes.set_xlabel("photocurrent (nA)")
     axes.set_ylabel("T_int (us)")
     axes.grid(which="both", alpha=0.3)
-    axes.legend(fontsize=7)
-    axes.set_title(f"T_int against photocurrent ({run})", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(out / "datasheet_tint.png", dpi=110)
-    plt.close(figure)
+    finish(figure, axes, f"T_int against photocurrent ({run})", out / "datasheet_tint.png")
 
 
 def sample_figures(spec, bench, name):
@@ -95,11 +99,7 @@ def plot_fpn(spec, out, run):
     axes.set_xticks([index * 12 + 5.5 for index in range(len(CORNERS))], CORNERS)
     axes.set_ylabel("FPN, sigma / mean T_int (%)")
     axes.set_yscale("log")
-    axes.legend(fontsize=7)
-    axes.set_title(f"Untrimmed FPN at 500 pA, x: no operating point ({run})", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(out / "datasheet_fpn.png", dpi=110)
-    plt.close(figure)
+    finish(figure, axes, f"Untrimmed FPN at 500 pA, x: no operating point ({run})", out / "datasheet_fpn.png")
 
 
 def row_values(spec):
@@ -116,11 +116,7 @@ def plot_delay(spec, out, run):
     axes.bar(CORNERS, [delay[corner] for corner in CORNERS], color=[COLOURS[corner] for corner in CORNERS])
     axes.axhline(20.0, color="k", linestyle="--", linewidth=0.8, label="limit 20 us")
     axes.set_ylabel("crossing to row request (us)")
-    axes.legend(fontsize=7)
-    axes.set_title(f"Request delay at 1 nA ({run})", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(out / "datasheet_delay.png", dpi=110)
-    plt.close(figure)
+    finish(figure, axes, f"Request delay at 1 nA ({run})", out / "datasheet_delay.png")
 
 
 def plot_trim(spec, out, run):
@@ -140,11 +136,7 @@ def plot_trim(spec, out, run):
     axes.set_xticks(range(1, 6))
     axes.set_xlabel("trial (code beside each point)")
     axes.set_ylabel("count at 1 MHz")
-    axes.legend(fontsize=7)
-    axes.set_title(f"Trim search at 500 pA ({run})", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(out / "datasheet_trim.png", dpi=110)
-    plt.close(figure)
+    finish(figure, axes, f"Trim search at 500 pA ({run})", out / "datasheet_trim.png")
 
 
 def main(argv):
