@@ -2,10 +2,11 @@
 
 *---------------------------------------------------------------- Parameters
 * 16 photocurrents log-spaced from 50 pA to 5 nA, shuffled over the rows so
-* that firing order is not row order.
+* that firing order is not row order. Row 6 carries exactly 500 pA in place
+* of 428.8 pA, because the T_int row ends there.
 .param vdd=0.45 vdd_periph=1.8 v_eh=0.15
 .param iph0=7.924e-10  iph1=9.239e-11  iph2=3.678e-09  iph3=2.321e-10
-.param iph4=1.464e-09  iph5=5.000e-11  iph6=4.288e-10  iph7=2.706e-09
+.param iph4=1.464e-09  iph5=5.000e-11  iph6=5.000e-10  iph7=2.706e-09
 .param iph8=1.256e-10  iph9=5.000e-09  iph10=3.155e-10 iph11=6.797e-11
 .param iph12=1.077e-09 iph13=1.707e-10 iph14=1.991e-09 iph15=5.830e-10
 * The controller locks every pixel at power-up, which kicks the threshold

@@ -184,9 +184,10 @@ module logic_tb;
                            model.veh_current, total));
     endtask
 
-    // The column bench's currents, 50 pA to 5 nA log-spaced and shuffled.
+    // The column bench's currents, 50 pA to 5 nA log-spaced and shuffled,
+    // with 500 pA in place of 428.8 pA.
     real column_set [ROWS] = '{7.924e-10, 9.239e-11, 3.678e-09, 2.321e-10,
-                               1.464e-09, 5.000e-11, 4.288e-10, 2.706e-09,
+                               1.464e-09, 5.000e-11, 5.000e-10, 2.706e-09,
                                1.256e-10, 5.000e-09, 3.155e-10, 6.797e-11,
                                1.077e-09, 1.707e-10, 1.991e-09, 5.830e-10};
     // ---------------------------------------------------------------- frame runner
