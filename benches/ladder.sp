@@ -19,7 +19,7 @@
 * apart. Both ramp from zero for the power-up run and are held flat from
 * .control for the code sweep.
 vpix    vdd_pix    0 pwl(0 0 1u 0 {1u+t_edge} {vdd})
-vbuf    vdd_buf    0 pwl(0 0 1u 0 {1u+t_edge} {vdd})
+vbuf    vdd_buf    0 pwl(0 0 1u 0 {1u+t_edge} {vdd_periph})
 vperiph vdd_periph 0 {vdd_periph}
 
 *---------------------------------------------------------------- Bias
@@ -59,7 +59,7 @@ save v(tap) v(vth) i(vpix) i(vbuf)
 
 * code sweep at a flat supply
 alter @vpix[pwl] = [ 0 $vs 1 $vs ]
-alter @vbuf[pwl] = [ 0 $vs 1 $vs ]
+alter @vbuf[pwl] = [ 0 $vp 1 $vp ]
 setplot const
 let taps = vector(16)
 let lines = vector(16)
@@ -118,7 +118,7 @@ let const.tap_gohm = mag(v(tap)) / 1e9
 * so the run starts at 2 ms and is repeated four times longer until the
 * last tenth of it lies inside the band, up to 2 s.
 alter @vpix[pwl] = [ 0 0 1u 0 $ve $vs ]
-alter @vbuf[pwl] = [ 0 0 1u 0 $ve $vs ]
+alter @vbuf[pwl] = [ 0 0 1u 0 $ve $vp ]
 let const.ramp_ms = 2
 let const.settled = 0
 while const.settled = 0
@@ -158,7 +158,7 @@ set t_back_end = "$&t_back_end"
 set t_end = "$&t_end"
 set t_max = "$&t_max"
 alter @vpix[pwl] = [ 0 $vs 1 $vs ]
-alter @vbuf[pwl] = [ 0 $vs 1 $vs ]
+alter @vbuf[pwl] = [ 0 $vp 1 $vp ]
 alter @vcode0[pwl] = [ 0 0 1m 0 1.00002m $vp $t_back $vp $t_back_end 0 ]
 alter @vcode1[pwl] = [ 0 0 1m 0 1.00002m $vp $t_back $vp $t_back_end 0 ]
 alter @vcode2[pwl] = [ 0 0 1m 0 1.00002m $vp $t_back $vp $t_back_end 0 ]

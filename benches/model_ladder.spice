@@ -18,7 +18,7 @@ vcode2 code2 0 0
 vcode1 code1 0 0
 vcode0 code0 0 0
 xladder vdd_pix vdd_periph 0 code3 code2 code1 code0 tap vth_ladder
-xbuffer vdd_pix 0 vbn tap vth vth_buffer
+xbuffer vdd_periph 0 vbn tap vth vth_buffer
 cwire_vth  vth 0 65f
 cgates_vth vth 0 0.4p
 

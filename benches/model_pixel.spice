@@ -20,7 +20,7 @@ veh     veh        0 0.15
 iref      vdd_periph iref 0.8n
 xmirror   0 iref 0 vdd_periph vdd_periph vbn tail_mirror
 xladder   vdd_pix vdd_periph 0 vdd_periph 0 0 0 tap vth_ladder
-xbuffer   vdd_pix 0 vbn tap vth vth_buffer
+xbuffer   vdd_periph 0 vbn tap vth vth_buffer
 xbias     vdd_pix vdd_periph 0 vth vbn vbp vsp vcl load_bias
 cwire_vth vth 0 65f
 cwire_vbp vbp 0 65f

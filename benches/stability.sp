@@ -10,7 +10,7 @@
 
 *---------------------------------------------------------------- Supplies
 vpix    vdd_pix    0 {vdd}
-vbuf    vdd_buf    0 {vdd}
+vbuf    vdd_buf    0 {vdd_periph}
 vperiph vdd_periph 0 {vdd_periph}
 
 *---------------------------------------------------------------- Bias and threshold

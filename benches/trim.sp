@@ -82,7 +82,7 @@ xdrv_vth_code0     vth_code0_a     vss vss vdd_periph vdd_periph vth_code0     s
 *---------------------------------------------------------------- Bias and threshold
 xmirror vss iref tail_code2 tail_code1 tail_code0 vbn tail_mirror
 xladder vdd_pix vdd_periph vss vth_code3 vth_code2 vth_code1 vth_code0 tap vth_ladder
-xbuffer vdd_pix vss vbn tap vth vth_buffer
+xbuffer vdd_periph vss vbn tap vth vth_buffer
 xbias   vdd_pix vdd_periph vss vth vbn vbp vsp vcl load_bias
 
 *---------------------------------------------------------------- Reference pixel

@@ -40,7 +40,7 @@ rcode0 code0_drive code0 {r_drive}
 
 *---------------------------------------------------------------- DUT
 xladder vdd_pix vdd_periph 0 code3 code2 code1 code0 tap vth_ladder
-xbuffer vdd_pix 0 vbn tap vth vth_buffer
+xbuffer vdd_periph 0 vbn tap vth vth_buffer
 
 * threshold line, as in the ladder bench
 cwire_vth  vth 0 65f
