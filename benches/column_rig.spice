@@ -1,7 +1,9 @@
 * ----------------------------------------------------------------
 * column_rig.spice    column, controller and photodiodes for benches
 * ----------------------------------------------------------------
-* Parameters from the deck: iph0 .. iph15, t_start and t_hold (start level), v_eh.
+* Parameters from the deck: iph0 .. iph15, t_start and t_hold (start level), v_eh,
+* and optionally fuse_code (default 8) and cosim_delay, the controller's
+* output delay (default 1 ns, that of d_cosim).
 
 * ---------------------------------------------------------------- simulator
 * At slow the ladder tap is a source of about 45 Gohm carrying 2 pA, so the
@@ -45,10 +47,13 @@ iref    vdd_periph iref 0.8n
 rtail2  tail_code2 vss        1k
 rtail1  tail_code1 vdd_periph 1k
 rtail0  tail_code0 vdd_periph 1k
-vfuse3  fuse3 0 {vdd_periph}
-vfuse2  fuse2 0 0
-vfuse1  fuse1 0 0
-vfuse0  fuse0 0 0
+* The last .param of a name wins, so a deck sets another fuse code or
+* output delay after its include of this file.
+.param fuse_code=8
+vfuse3  fuse3 0 {vdd_periph * floor(fuse_code / 8)}
+vfuse2  fuse2 0 {vdd_periph * (floor(fuse_code / 4) - 2 * floor(fuse_code / 8))}
+vfuse1  fuse1 0 {vdd_periph * (floor(fuse_code / 2) - 2 * floor(fuse_code / 4))}
+vfuse0  fuse0 0 {vdd_periph * (fuse_code - 2 * floor(fuse_code / 2))}
 
 * ---------------------------------------------------------------- controller
 * column_ctrl runs through d_cosim, verilated. Its inputs are read by kit
@@ -81,7 +86,8 @@ actrl [clk rst_n start fuse_d3 fuse_d2 fuse_d1 fuse_d0 req_d15 req_d14 req_d13 r
 + [reset_d lock_col_d ack_d15 ack_d14 ack_d13 ack_d12 ack_d11 ack_d10 ack_d9 ack_d8 ack_d7 ack_d6 ack_d5 ack_d4 ack_d3 ack_d2 ack_d1 ack_d0 vth_d3 vth_d2 vth_d1 vth_d0
 + lock_d15 lock_d14 lock_d13 lock_d12 lock_d11 lock_d10 lock_d9 lock_d8 lock_d7 lock_d6 lock_d5 lock_d4 lock_d3 lock_d2 lock_d1 lock_d0 ready_d event_valid_d event_addr_d3 event_addr_d2 event_addr_d1 event_addr_d0 frame_done_d
 + prech_col_d prech_d15 prech_d14 prech_d13 prech_d12 prech_d11 prech_d10 prech_d9 prech_d8 prech_d7 prech_d6 prech_d5 prech_d4 prech_d3 prech_d2 prech_d1 prech_d0] controller
-.model controller d_cosim simulation="$ROOT/build/cosim/column_ctrl_cosim.so"
+.param cosim_delay=1n
+.model controller d_cosim simulation="$ROOT/build/cosim/column_ctrl_cosim.so" delay={cosim_delay}
 abridge_out [reset_d lock_col_d prech_col_d prech_d0 prech_d1 prech_d2 prech_d3 prech_d4 prech_d5 prech_d6 prech_d7 prech_d8 prech_d9 prech_d10 prech_d11 prech_d12 prech_d13 prech_d14 prech_d15 ack_d0 ack_d1 ack_d2 ack_d3 ack_d4 ack_d5 ack_d6 ack_d7 ack_d8 ack_d9 ack_d10 ack_d11 ack_d12 ack_d13 ack_d14 ack_d15 lock_d0 lock_d1 lock_d2 lock_d3 lock_d4 lock_d5 lock_d6 lock_d7 lock_d8 lock_d9 lock_d10 lock_d11 lock_d12 lock_d13 lock_d14 lock_d15 vth_d0 vth_d1 vth_d2 vth_d3]
 + [reset_a lock_col_a precharge_col_a precharge0_a precharge1_a precharge2_a precharge3_a precharge4_a precharge5_a precharge6_a precharge7_a precharge8_a precharge9_a precharge10_a precharge11_a precharge12_a precharge13_a precharge14_a precharge15_a ack_row0_a ack_row1_a ack_row2_a ack_row3_a ack_row4_a ack_row5_a ack_row6_a ack_row7_a ack_row8_a ack_row9_a ack_row10_a ack_row11_a ack_row12_a ack_row13_a ack_row14_a ack_row15_a lock_row0_a lock_row1_a lock_row2_a lock_row3_a lock_row4_a lock_row5_a lock_row6_a lock_row7_a lock_row8_a lock_row9_a lock_row10_a lock_row11_a lock_row12_a lock_row13_a lock_row14_a lock_row15_a vth_code0_a vth_code1_a vth_code2_a vth_code3_a] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high={vdd_periph} t_rise=2n t_fall=2n

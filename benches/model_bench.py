@@ -78,7 +78,7 @@ def run_all(runs, folder, header, netlist):
             raise figures.FigureError(f"ngspice run {run.name} failed (exit {code}), see {folder / run.name}")
 
 
-def block_runs(vdd, vdd_periph):
+def block_runs(vdd, vdd_periph, reference=True):
     common = {"supply_periph": vdd_periph, "supply_pix": vdd}
     photodiode = ROOT / "spice" / "photodiode.spice"
     runs = [Run("ladder", "model_ladder.spice", {}, common),
@@ -92,11 +92,46 @@ def block_runs(vdd, vdd_periph):
                         dict(common, grant=grant, t_step="50n", t_stop=f"{RELEASE + 4 * to_cross + 300e-6:.4g}",
                              t_max=f"{max(0.2e-6, to_cross / 200):.3g}"), includes,
                         [] if grant else ["vack ack_row 0 0"]))
-    runs.append(Run("reference", "model_pixel.spice",
-                    {"iph": f"{REFERENCE_CURRENT:g}", "hold": 0, "margin": 0, "t_release": "20u"},
-                    dict(common, grant=0, t_step="50n", t_stop=f"{REFERENCE_STOP:g}", t_max="1u"), [photodiode],
-                    ["vack ack_row 0 0"]))
+    if reference:
+        runs.append(Run("reference", "model_pixel.spice",
+                        {"iph": f"{REFERENCE_CURRENT:g}", "hold": 0, "margin": 0, "t_release": "20u"},
+                        dict(common, grant=0, t_step="50n", t_stop=f"{REFERENCE_STOP:g}", t_max="1u"), [photodiode],
+                        ["vack ack_row 0 0"]))
     return runs
+
+
+# ---------------------------------------------------------------- model parameters
+
+def fit_model(folder, header, netlist, vdd, vdd_periph, corner, reference=True):
+    """Runs the blocks in folder/blocks and writes folder/column_model.params.
+
+    Returns the parameter file, the fitted values and the runs by name. The
+    reference run serves only the comparison with the transistors.
+    """
+    runs = block_runs(vdd, vdd_periph, reference)
+    run_all(runs, folder / "blocks", header, netlist)
+    by_name = {run.name: run for run in runs}
+
+    _, lines = figures.read_codes(by_name["ladder"].log)
+    c_int, leakage = figures.require(figures.read_values(by_name["cint"].log), ["c_int", "leakage"], "the C_int run")
+    if not 0.3e-12 < c_int < 3e-12:
+        raise figures.FigureError(f"C_int of {c_int:g} F is implausible")
+    delay_runs = [(current, figures.read_values(by_name[f"delay_{current * 1e12:g}p"].log))
+                  for current in DELAY_CURRENTS]
+    slopes, delays, row_delay = figures.delay_table(delay_runs, c_int, leakage)
+    grant = figures.read_values(by_name[f"delay_{GRANT_CURRENT * 1e12:g}p"].log)
+    t_ack, t_col = figures.require(grant, ["t_ack", "t_col"], "the grant run")
+    col_delay = t_col - t_ack
+    if col_delay <= 0:
+        raise figures.FigureError("the column request came before its grant")
+
+    params_path = folder / "column_model.params"
+    params_path.write_text(figures.parameter_text(
+        vdd, c_int, leakage, lines, slopes, delays, row_delay, col_delay,
+        comment=f"model bench at {corner}, {vdd:g} V and {vdd_periph:g} V"))
+    fit = {"c_int": c_int, "leakage": leakage, "lines": lines, "slopes": slopes, "delays": delays,
+           "row_delay": row_delay, "col_delay": col_delay}
+    return params_path, fit, by_name
 
 
 # ---------------------------------------------------------------- model runs
@@ -105,8 +140,9 @@ def column_ctrl_has_trim():
     return re.search(r"\btrim_start\b", (ROOT / "rtl" / "column_ctrl.sv").read_text()) is not None
 
 
-def run_model(folder, params_path, frames):
-    """Compiles the model bench once and runs one frame per entry of frames."""
+def run_model(folder, params_path, frames, fuse_code=None):
+    """Compiles the model bench once and runs one frame per entry of frames,
+    at fuse_code if given (the bench's default is 8)."""
     binary = folder / "model_frame.vvp"
     command = ["iverilog", "-g2012", "-o", str(binary), f'-DMODEL_PARAMS="{params_path}"']
     if column_ctrl_has_trim():
@@ -121,9 +157,11 @@ def run_model(folder, params_path, frames):
     for name, currents in frames.items():
         current_file = folder / f"currents_{name}.txt"
         current_file.write_text("".join(f"{current:.6e}\n" for current in currents))
+        command = ["vvp", "-n", str(binary), f"+currents={current_file}"]
+        if fuse_code is not None:
+            command.append(f"+fuse_code={fuse_code}")
         with open(folder / f"model_{name}.log", "w") as log:
-            process = subprocess.Popen(["vvp", "-n", str(binary), f"+currents={current_file}"],
-                                       stdout=log, stderr=subprocess.STDOUT)
+            process = subprocess.Popen(command, stdout=log, stderr=subprocess.STDOUT)
             _, status, usage = os.wait4(process.pid, 0)
         text = (folder / f"model_{name}.log").read_text()
         if os.waitstatus_to_exitcode(status) != 0 or "FATAL" in text.upper():
@@ -143,29 +181,9 @@ def main():
     vdd, vdd_periph = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDD_PERIPH"])
 
     # blocks
-    runs = block_runs(vdd, vdd_periph)
-    run_all(runs, folder / "blocks", header, netlist)
-    by_name = {run.name: run for run in runs}
-
-    _, lines = figures.read_codes(by_name["ladder"].log)
-    c_int, leakage = figures.require(figures.read_values(by_name["cint"].log), ["c_int", "leakage"], "the C_int run")
-    if not 0.3e-12 < c_int < 3e-12:
-        raise figures.FigureError(f"C_int of {c_int:g} F is implausible")
-    delay_runs = [(current, figures.read_values(by_name[f"delay_{current * 1e12:g}p"].log))
-                  for current in DELAY_CURRENTS]
-    slopes, delays, row_delay = figures.delay_table(delay_runs, c_int, leakage)
-    grant = figures.read_values(by_name[f"delay_{GRANT_CURRENT * 1e12:g}p"].log)
-    t_ack, t_col = figures.require(grant, ["t_ack", "t_col"], "the grant run")
-    col_delay = t_col - t_ack
-    if col_delay <= 0:
-        raise figures.FigureError("the column request came before its grant")
+    params_path, fit, by_name = fit_model(folder, header, netlist, vdd, vdd_periph, corner)
     reference = figures.read_values(by_name["reference"].log)
     t_reset, t_row = figures.require(reference, ["t_reset", "t_row"], "the reference run")
-
-    params_path = folder / "column_model.params"
-    params_path.write_text(figures.parameter_text(
-        vdd, c_int, leakage, lines, slopes, delays, row_delay, col_delay,
-        comment=f"model bench at {corner}, {vdd:g} V and {vdd_periph:g} V"))
 
     # model
     column_currents = figures.read_currents((ROOT / "benches" / "column.sp").read_text())
@@ -181,7 +199,7 @@ def main():
     if not frame_done:
         raise figures.FigureError("the model's column frame did not end")
 
-    block_cpu = sum(run.cpu_s for run in runs if run.name != "reference")
+    block_cpu = sum(run.cpu_s for run in by_name.values() if run.name != "reference")
     result = figures.check_finite({
         "tint_error_pct": figures.tint_error_pct(agreement_tint[0], t_row - t_reset),
         "order_errors": figures.order_errors(frames["order"], order_events),
@@ -190,14 +208,14 @@ def main():
         "blocks_cpu_s": block_cpu,
         "tint_model_us": agreement_tint[0] * 1e6,
         "tint_transistor_us": (t_row - t_reset) * 1e6,
-        "c_int_ff": c_int * 1e15,
-        "leakage_pa": leakage * 1e12,
-        "vth_code8_mv": lines[8] * 1e3,
-        "row_delay_us": row_delay * 1e6,
-        "col_delay_us": col_delay * 1e6,
+        "c_int_ff": fit["c_int"] * 1e15,
+        "leakage_pa": fit["leakage"] * 1e12,
+        "vth_code8_mv": fit["lines"][8] * 1e3,
+        "row_delay_us": fit["row_delay"] * 1e6,
+        "col_delay_us": fit["col_delay"] * 1e6,
         "vsp_mv": reference.get("v_vsp", float("nan")) * 1e3,
     })
-    for point, (slope, delay) in enumerate(zip(slopes, delays)):
+    for point, delay in enumerate(fit["delays"]):
         result[f"comparator_delay{point}_us"] = delay * 1e6
     for name, value in result.items():
         print(f"{name} = {value:.6g}")

@@ -6,7 +6,8 @@
 
 // Icarus 13 cannot pass a top-level parameter on to a string parameter of
 // an instance, so the parameter file comes in as a macro. The currents,
-// 16 numbers in amperes, come from +currents=FILE.
+// 16 numbers in amperes, come from +currents=FILE, and +fuse_code=N sets
+// the fused code (0 to 15, default 8).
 `ifndef MODEL_PARAMS
 `define MODEL_PARAMS ""
 `endif
@@ -23,6 +24,7 @@ module model_frame_tb;
     logic [15:0] req_row, ack_row, lock_row, precharge_row, event_time;
     logic        req_col;
     logic [3:0]  vth_code, event_addr;
+    logic [3:0]  fuse_code = 4'd8;
 
     always #(CLOCK_NS / 2) clk = ~clk;
 
@@ -45,7 +47,7 @@ module model_frame_tb;
         .clk           (clk),
         .rst_n         (rst_n),
         .start         (start),
-        .fuse_code     (4'd8),
+        .fuse_code     (fuse_code),
 `ifdef COLUMN_CTRL_TRIM
         .trim_start    (1'b0),
         .trim_target   (16'd400),
@@ -86,6 +88,26 @@ module model_frame_tb;
             column.photocurrent[row] = value;
         end
         $fclose(file);
+    end
+
+    // ---------------------------------------------------------------- fuse code
+    // Read as text, because %d takes the leading digits of a garbled value.
+    initial begin
+        string text;
+        int    code;
+        if ($value$plusargs("fuse_code=%s", text)) begin
+            code = 0;
+            if (text.len() == 0 || text.len() > 2)
+                $fatal(1, "model_frame_tb: +fuse_code=%s is not a code from 0 to 15", text);
+            for (int place = 0; place < text.len(); place++) begin
+                if (text[place] < "0" || text[place] > "9")
+                    $fatal(1, "model_frame_tb: +fuse_code=%s is not a code from 0 to 15", text);
+                code = 10 * code + (text[place] - "0");
+            end
+            if (code > 15)
+                $fatal(1, "model_frame_tb: +fuse_code=%s is not a code from 0 to 15", text);
+            fuse_code = code[3:0];
+        end
     end
 
     // ---------------------------------------------------------------- stimulus

@@ -16,7 +16,7 @@ SOURCES = [ROOT / "model" / "column_model.sv", ROOT / "rtl" / "column_ctrl.sv", 
 pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus")
 
 
-def run_frame(tmp_path, params, currents):
+def run_frame(tmp_path, params, currents, *plusargs):
     binary = tmp_path / "frame.vvp"
     command = ["iverilog", "-g2012", "-o", str(binary), f'-DMODEL_PARAMS="{params}"']
     if "trim_start" in (ROOT / "rtl" / "column_ctrl.sv").read_text():
@@ -24,7 +24,8 @@ def run_frame(tmp_path, params, currents):
     subprocess.run(command + [str(path) for path in SOURCES], check=True, capture_output=True)
     current_file = tmp_path / "currents.txt"
     current_file.write_text("".join(f"{current:g}\n" for current in currents))
-    done = subprocess.run(["vvp", "-n", str(binary), f"+currents={current_file}"], capture_output=True, text=True)
+    done = subprocess.run(["vvp", "-n", str(binary), f"+currents={current_file}", *plusargs],
+                          capture_output=True, text=True)
     return done.returncode, done.stdout + done.stderr
 
 
@@ -42,6 +43,21 @@ def test_known_firing_time(tmp_path):
     expected = 1e6 * 0.2e-12 / 600e-12 + 20 - 10 * math.log(6) / math.log(10) + 2
     assert t_int_us(output)[0] == pytest.approx(expected, abs=0.01)
     assert t_int_us(output)[15] < t_int_us(output)[0]
+
+
+@pytest.mark.parametrize("plusargs, line", [((), 0.25), (("+fuse_code=8",), 0.25), (("+fuse_code=9",), 0.20),
+                                             (("+fuse_code=7",), 0.30)])
+def test_fuse_code_sets_the_line(tmp_path, plusargs, line):
+    code, output = run_frame(tmp_path, KNOWN, [500e-12] * 16, *plusargs)
+    assert code == 0, output
+    expected = 1e6 * (0.45 - line) * 1e-12 / 600e-12 + 20 - 10 * math.log(6) / math.log(10) + 2
+    assert t_int_us(output)[0] == pytest.approx(expected, abs=0.01)
+
+
+@pytest.mark.parametrize("value", ["16", "x", "1x", "-1", ""])
+def test_bad_fuse_code_stops(tmp_path, value):
+    code, output = run_frame(tmp_path, KNOWN, [500e-12] * 16, f"+fuse_code={value}")
+    assert code != 0 and "fuse_code" in output
 
 
 def test_dark_pixel_never_fires(tmp_path):
