@@ -418,7 +418,7 @@ C {devices/lab_pin.sym} 2980 0 0 0 {name=l186 lab=sp_gate}
 C {devices/lab_pin.sym} 3020 30 0 0 {name=l187 lab=sp_ref}
 C {devices/lab_pin.sym} 3020 0 0 0 {name=l188 lab=vss}
 T {level diode, matches the follower} 3060 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 160 0 0 {name=M47 L=1 W=2 nf=1 mult=20
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 160 0 0 {name=M47 L=1 W=2 nf=1 mult=10
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -426,7 +426,7 @@ C {devices/lab_pin.sym} 3020 130 0 0 {name=l189 lab=vdd_periph}
 C {devices/lab_pin.sym} 2980 160 0 0 {name=l190 lab=sp_gate}
 C {devices/lab_pin.sym} 3020 190 0 0 {name=l191 lab=vsp}
 C {devices/lab_pin.sym} 3020 160 0 0 {name=l192 lab=vss}
-T {follower, twenty units at the diode's density,
+T {follower, ten units at the diode's density,
 so 16 second stages near their trip sag vsp by a few mV} 3060 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 320 0 0 {name=M48 L=2 W=1 nf=1 mult=100
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -436,9 +436,9 @@ C {devices/lab_pin.sym} 3020 290 0 0 {name=l193 lab=vsp}
 C {devices/lab_pin.sym} 2980 320 0 0 {name=l194 lab=sink_gate}
 C {devices/lab_pin.sym} 3020 350 0 0 {name=l195 lab=vss}
 C {devices/lab_pin.sym} 3020 320 0 0 {name=l196 lab=vss}
-T {follower bias, twenty times the diode current
-(400 nA from vdd_periph)} 3060 270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 480 0 0 {name=M50 L=4 W=1 nf=1 mult=8
+T {follower bias, ten times the diode current
+(200 nA from vdd_periph)} 3060 270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 480 0 0 {name=M50 L=4 W=1 nf=1 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -446,7 +446,7 @@ C {devices/lab_pin.sym} 3020 450 0 0 {name=l300 lab=vdd_periph}
 C {devices/lab_pin.sym} 2980 480 0 0 {name=l301 lab=bias_p}
 C {devices/lab_pin.sym} 3020 510 0 0 {name=l302 lab=sink_gate}
 C {devices/lab_pin.sym} 3020 480 0 0 {name=l303 lab=vdd_periph}
-T {4 nA into the sink diode,
+T {2 nA into the sink diode,
 which keeps the 100 sink units off vbn} 3060 430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 640 0 0 {name=M52 L=2 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
