@@ -338,3 +338,32 @@ the table below lists.
        set from the ladder's settling after a supply ramp at slow.
      - row settle_hold (ladder bench, supply ramp from zero, against the
        hold, now 1,048,576 cycles)
+
+7. Review of the column under uniform light
+===========================================
+
+A reading of the column's figures against the rows that they stand for
+added two cases, which the table below lists. The row that is still
+missed stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 32
+     - Under uniform light the 16 tails pull V_th 7.5 mV low and vsp sags
+       35 mV at slow, so requests come 20 us late.
+     - serious
+     - Buffer on vdd_periph, vsp follower at 200 nA.
+     - tint_uniform (open at slow), trim_frame, model_frame
+   * - 33
+     - No column-bench pixel sat at 500 pA, where the T_int row ends; there
+       slow read 11.1%.
+     - serious
+     - Row 6 at exactly 500 pA, and the repair of case 32.
+     - row tint_accuracy

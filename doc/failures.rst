@@ -196,10 +196,10 @@ kept outside the project.
     stages, so all the current it could give was those 40 units. When the
     16 comparators balanced together, their second stages asked for about
     64 units, vsp fell from 0.83 to 0.58 V, out1 went to 0.05 V and out2
-    never passed 25 mV. vsp is now driven by an lvt source follower, biased
-    as its level diode in series with the replica, so the line keeps the
-    replica's level at no load and sags by about 35 mV when all 16 pixels
-    trip. Runs: signoff sim uniform at tt without mismatch, before (no
+    never passed 25 mV. vsp is now driven by an lvt source follower (whose
+    bias item 1.24 raised), at the density of its level diode in series
+    with the replica, so the line keeps the replica's level at no load. At
+    20 nA it sagged by about 35 mV when all 16 pixels tripped. Runs: signoff sim uniform at tt without mismatch, before (no
     firing) and after (every pixel fired, T_int 546.7 us); plain ngspice
     copies of that run with vsp, vcl, out1 and out2 saved.
 
@@ -249,6 +249,45 @@ kept outside the project.
     when the line is kicked before it. Open. Run: a plain ngspice copy of
     signoff sim crossings/crossings.toml delay at ff_hot_low, commit
     dce7968, with out1, out2, vsp, vcl, vbp and the replica saved.
+
+1.24 Requests delayed when every pixel crosses at once
+    Under a uniform 500 pA without mismatch every pixel requested 491.1 us
+    after reset release at tt, 11.5% over the equation, and 524.4 us at
+    slow (22.1%), while one pixel at 500 pA with the other 15 dark took
+    473.7 us at tt. Two shared lines were pulled by the 16 pixels together.
+    Each pixel's tail follows its integrating node down until the crossing
+    and draws about 4 pA from the V_th line through its input device, 65 pA
+    in all at slow, and the buffer on vdd_pix, biased at 0.36 nA there,
+    let the line fall 7.5 mV under the tap (2.2 mV at tt). As out1 nears
+    the trip, every second stage draws a few nanoamps from vsp, and the
+    20 nA follower let vsp sag by 35 mV, so out1 had to fall that much
+    further. The buffer now runs from vdd_periph with a pfet pair, lvt
+    cascodes on the pair gates and a 16 nA tail (11 Mohm closed loop), and
+    the vsp follower carries 200 nA from its own sink diode, so its 100
+    sink units stay off vbn. Under uniform light T_int is now 8.1% over the
+    equation at tt, 10.4% at slow and 5.1% at fast, and the V_th line row
+    is met. At slow vsp still sags by about 10 mV (item 1.25). A follower
+    at 400 nA let reset release kick sp_gate by 31 mV through its larger
+    gate, and every resting pixel of the column bench at slow then fired
+    with the 792 pA pixel. Runs: signoff sim uniform with --samples 0 and
+    signoff sim column at tt, slow and fast; plain copies of the uniform
+    deck with the shared lines saved, all 16 pixels at 500 pA against
+    pixel 0 alone (runs/uniform_light.md).
+
+1.25 T_int at 500 pA at slow (open under uniform light)
+    With one pixel at exactly 500 pA in the column bench (item 4.19) the
+    T_int error at slow was 11.1% against 10%. The request follows the
+    crossing by a nearly fixed time, 54 us at slow in the column, which
+    passes 10% of T_int near 450 pA. With the repair of item 1.24 the
+    column gives 8.8% at slow, but under a uniform 500 pA it gives 10.4%:
+    one pixel alone at slow takes about 47 us from its crossing to its
+    request, 9.5% of T_int, and vsp still sags by about 10 mV as all 16
+    second stages near their trip. Six trip units instead of eight, so out1
+    rests about 10 mV nearer the trip, gave 8.9% under uniform light but
+    made the 50 pA pixel fire 10.9% early at ff, 70 C, 0.55 V with
+    vdd_periph at 1.98 V (10.6% before), and seven with a 400 nA follower
+    made the column's resting pixels fire together at slow. Open. Runs:
+    runs/uniform_light.md.
 
 2. Request line and level shifter
 =================================
@@ -357,7 +396,7 @@ kept outside the project.
     settle count must come from this figure. Run: signoff sim ladder at
     slow (code_step_settle_us).
 
-3.8 Threshold line kicked by the pixels (open at slow)
+3.8 Threshold line kicked by the pixels
     When reset clears the latches at frame start, all 16 integrating nodes
     rise from ground to VDD, and in the drawn pixel each is coupled to vth
     by 0.49 fF of wiring. The pixels' tail and cascode nodes then settle for
@@ -388,6 +427,10 @@ kept outside the project.
     commit e07884d, and scratch copies of the power bench for the causes
     (Threshold line at reset release: attempts).
 
+    The buffer of item 3.11, on vdd_periph, leaves the line off by 0.058%
+    at tt, 0.38% at slow and 0.049% at fast. Runs: signoff sim power at
+    tt, slow and fast on commit d6c5186.
+
 3.9 Trim trials too short at slow
     A settle count of 8,192 cycles covered the worst single code step of
     the search at slow (8 to 12 in 5.2 ms), but each trial then started
@@ -404,6 +447,19 @@ kept outside the project.
     brings the trials within 0.02% of the ladder bench's options, whose
     reltol of 1e-4 would triple the time points of the trim bench. Run:
     copies of the settle deck at slow.
+
+3.11 Threshold buffer held off by the pixels' tails
+    The buffer on vdd_pix could not hold the line against the 16 tails
+    falling together (item 1.24). Moved to vdd_periph, its pfet pair
+    needs a source well above the 0.2 V input, and its systematic offset
+    followed the pair's drain voltages, 2.5 mV at slow with an lvt pair and
+    an lvt mirror. lvt cascodes with their gates on the pair gates put both
+    pair drains at the same level, and the offset is 0.9, 2.0 and -0.7 mV
+    at tt, slow and fast. The loop has 87 deg of margin at every corner, and
+    the pixel-supply power at tt fell from 2.93 to 2.26 nW while the
+    peripheral supply carries about 200 nA more. Runs: scratch decks of the
+    buffer on the tail mirror at each corner; signoff sim stability, power
+    and ladder at tt, slow and fast.
 
 4. Benches
 ==========
@@ -559,6 +615,24 @@ kept outside the project.
     Verilator can run after the testbench has set them. The model now
     relies on the default of 0.0. Run: Verilator build of the model
     bench's frame testbench.
+
+4.18 Trim figure taken from the search alone
+    The trim bench held the reference pixel alone on transistors, with the
+    other 15 as capacitance, and took its figure from the search's last
+    trial, so the frame that the trim procedure runs at the fused code was
+    never simulated. On the circuit of commit 2b3ffed that frame counted
+    423, 459 and 446 at tt, slow and fast (5.75, 14.75 and 11.5% against
+    4%), and the model, which treats each pixel alone, differed from it by
+    5.2 to 12.9%. The bench now runs that frame with all 16 pixels on
+    transistors and the controller, and the model on the same frame, for
+    the rows trim_frame and model_frame. Run: the trim bench of commit
+    d04acd7 at tt, slow and fast.
+
+4.19 No pixel at 500 pA in the column bench
+    The column bench's currents were log-spaced from 50 pA to 5 nA, so the
+    largest inside the T_int row was 428.8 pA, and the row read 9.27% at
+    slow where a pixel at 500 pA read 11.1%. Row 6 now carries exactly
+    500 pA. Run: signoff sim column at slow on commit 2b3ffed.
 
 5. Controller flow
 ==================
