@@ -23,7 +23,7 @@ The analog blocks are xschem schematics on the SKY130 kit, the pixel is also dra
  trim_code[3:0], trim_done <------------------------------------------------- column_ctrl
 ```
 
-The comparator in each pixel is an nfet_01v8_lvt pair (16 um2 a side) on a 0.2 nA tail, with a pfet_01v8_lvt current-source load (50 um2) on the shared gate line vbp. load_bias holds vbp from the 1.8 V domain with a replica first stage, so the load can be turned off harder than zero gate drive at fast and still carry half the tail at slow. A clamp holds out1 near the trip of the second stage before the crossing, and both the clamp line vcl and the second stage's supply vsp come from the same replica, so they track over the corners. vsp is driven by a source follower and held by 3.2 pF, so that all 16 second stages can trip together under uniform light and one pixel's switching does not step the others' out1.
+The comparator in each pixel is an nfet_01v8_lvt pair (16 um2 a side) on a 0.2 nA tail, with a pfet_01v8_lvt current-source load (50 um2) on the shared gate line vbp. load_bias holds vbp from the 1.8 V domain with a replica first stage, so the load can be turned off harder than zero gate drive at fast and still carry half the tail at slow. A clamp holds out1 near the trip of the second stage before the crossing, and both the clamp line vcl and the second stage's supply vsp come from the same replica, so they track over the corners. vsp is driven by a source follower at 200 nA from vdd_periph and held by 3.2 pF, so that all 16 second stages can draw on it together under uniform light and one pixel's switching does not step the others' out1. The threshold buffer runs from vdd_periph as well, with a pfet input pair, lvt cascodes on the pair gates and a 16 nA tail, so that it holds the V_th line against the 16 tails, which follow their integrating nodes down and draw on the line through the input devices' gates.
 
 ## 2. Results
 
