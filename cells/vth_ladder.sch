@@ -38,11 +38,13 @@ T {n-well of each element to substrate,
 8.86 x 3.89 um: fingers, body tap
 and 0.18 um well enclosure} 280 -330 0 0 0.2 0.2 {}
 T {tap tree} -20 -160 0 0 0.3 0.3 {}
+T {taps 34 to 49, so that code 0 still brings the
+frame under the trim light to the target at fast} 60 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -60 0 0 {name=M2[15:0] L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 -90 0 0 {name=l5 lab=n[50:35]}
+C {devices/lab_pin.sym} 20 -90 0 0 {name=l5 lab=n[49:34]}
 C {devices/lab_pin.sym} -20 -60 0 0 {name=l6 lab=code0,code0_n,code0,code0_n,code0,code0_n,code0,code0_n,code0,code0_n,code0,code0_n,code0,code0_n,code0,code0_n}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l7 lab=a[7],a[7],a[6],a[6],a[5],a[5],a[4],a[4],a[3],a[3],a[2],a[2],a[1],a[1],a[0],a[0]}
 C {devices/lab_pin.sym} 20 -60 0 0 {name=l8 lab=vss}

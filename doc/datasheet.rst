@@ -62,7 +62,7 @@ load_bias     replica first stage and OTA on vdd_periph driving the load gate
               line vbp, the clamp line vcl, and the second-stage supply vsp
               through a 200 nA follower
 vth_ladder    96 diode-connected pfet_01v8_lvt elements in separate n-wells,
-              4-level tap tree, V_th = VDD (1 - (35 + code) / 96)
+              4-level tap tree, V_th = VDD (1 - (34 + code) / 96)
 vth_buffer    unity-gain OTA on vdd_periph, pfet pair with lvt cascodes on the
               pair gates, 16 nA tail, driving the V_th line
 tail_mirror   I_tail = I_ref / (1 + tail_code), 0.2 nA at code 3 and 0.8 nA
