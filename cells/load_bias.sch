@@ -438,26 +438,32 @@ C {devices/lab_pin.sym} 3020 350 0 0 {name=l195 lab=vss}
 C {devices/lab_pin.sym} 3020 320 0 0 {name=l196 lab=vss}
 T {follower bias, ten times the diode current
 (200 nA from vdd_periph)} 3060 270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 480 0 0 {name=M50 L=4 W=1 nf=1 mult=4
+C {sky130_fd_pr/pfet_01v8.sym} 3400 480 0 0 {name=M50 L=4 W=1 nf=1 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3020 450 0 0 {name=l300 lab=vdd_periph}
-C {devices/lab_pin.sym} 2980 480 0 0 {name=l301 lab=bias_p}
-C {devices/lab_pin.sym} 3020 510 0 0 {name=l302 lab=sink_gate}
-C {devices/lab_pin.sym} 3020 480 0 0 {name=l303 lab=vdd_periph}
+C {devices/lab_pin.sym} 3420 450 0 0 {name=l300 lab=vdd_periph}
+C {devices/lab_pin.sym} 3380 480 0 0 {name=l301 lab=bias_p}
+C {devices/lab_pin.sym} 3420 510 0 0 {name=l302 lab=sink_gate}
+C {devices/lab_pin.sym} 3420 480 0 0 {name=l303 lab=vdd_periph}
 T {2 nA into the sink diode,
-which keeps the 100 sink units off vbn} 3060 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 640 0 0 {name=M52 L=2 W=1 nf=1 mult=1
+which keeps the 100 sink units off vbn} 3460 430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 640 0 0 {name=M52 L=2 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3020 610 0 0 {name=l304 lab=sink_gate}
-C {devices/lab_pin.sym} 2980 640 0 0 {name=l305 lab=sink_gate}
-C {devices/lab_pin.sym} 3020 670 0 0 {name=l306 lab=vss}
-C {devices/lab_pin.sym} 3020 640 0 0 {name=l307 lab=vss}
+C {devices/lab_pin.sym} 3420 610 0 0 {name=l304 lab=sink_gate}
+C {devices/lab_pin.sym} 3380 640 0 0 {name=l305 lab=sink_gate}
+C {devices/lab_pin.sym} 3420 670 0 0 {name=l306 lab=vss}
+C {devices/lab_pin.sym} 3420 640 0 0 {name=l307 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 480 0 0 {name=C4 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3000 450 0 0 {name=l197 lab=vsp}
 C {devices/lab_pin.sym} 3000 510 0 0 {name=l198 lab=vss}
 T {holds vsp while a second stage switches, so
 its step does not reach the resting out1 nodes} 3060 430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3400 800 0 0 {name=C5 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3400 770 0 0 {name=l308 lab=sp_gate}
+C {devices/lab_pin.sym} 3400 830 0 0 {name=l309 lab=vss}
+T {about 1 pF, holds the follower's gate when a firing
+pixel kicks vsp, so the follower restores vsp instead
+of following it and resting pixels do not fire along} 3460 750 0 0 0.2 0.2 {}
