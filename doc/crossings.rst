@@ -429,6 +429,56 @@ measured, taking a few hundred microseconds against a million for a
 missing unit prefix; the crossings configuration now lists settle_us as
 printed, and the figures in the table are those that the runs printed.
 
+After section 6 the V_th buffer moved to vdd_periph and the vsp follower
+was raised to 200 nA (dome-spike design failures, items 1.24 and 3.11).
+The stability and delay benches, which those blocks bear on, were run again
+at every crossed corner on commit 55eaf14; the ladder, harvest and noise
+benches were not. The table below gives their figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14
+
+   * - Corner
+     - buffer margin
+     - stability (worst loop)
+     - request_delay
+   * - ss_cold_high
+     - 87.1 deg
+     - 69.2 deg
+     - 23.69 us
+   * - ff_hot_low
+     - 87.5 deg
+     - 83.2 deg
+     - 3.23 us
+   * - fs_hot_high
+     - 86.7 deg
+     - 86.7 deg
+     - 14.75 us
+   * - fs_hot_low
+     - 86.7 deg
+     - 75.0 deg
+     - 22.18 us
+   * - sf_cold_low
+     - no figure
+     - no figure
+     - 36.60 us
+   * - tt_rc_high
+     - 87.0 deg
+     - 66.7 deg
+     - 20.30 us
+   * - tt_rc_low
+     - 86.6 deg
+     - 61.4 deg
+     - 19.92 us
+
+The buffer's margin no longer depends on the corner. At sf_cold_low
+load_bias still has no unity-gain crossing, so the run gives neither
+margin. At ff_hot_low the delay bench now prints 3.2 us, because the
+buffer holds the bench's V_th line when the pixel fires instead of letting
+it fall by 10 mV; whether the pixel still trips before its crossing there
+was not looked at again.
+
 7. Runs
 =======
 

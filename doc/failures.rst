@@ -289,6 +289,22 @@ kept outside the project.
     made the column's resting pixels fire together at slow. Open. Runs:
     runs/uniform_light.md.
 
+1.26 Trim target out of reach at fast
+    With the repair of item 1.24 the trim search ended on code 0 at fast,
+    the bottom of its range, and the frame under the same light counted
+    418 there, 4.5% over the target. The target of 400 counts stands for
+    1 pF, 0.2 V and 500 pA, while C_int is 0.98 to 1.22 pF over the corners
+    and the request adds 25 to 50 us, so the target lay near code 0 at
+    every corner. The ladder's taps now sit one element lower (34 to 49 of
+    96, 0.197 V of swing at code 8 and 0.45 V), and the frame counts 406,
+    402 and 406 at tt, slow and fast (codes 2, 2 and 0). With that ladder
+    the column bench at slow fired the three dimmest pixels with the
+    126 pA pixel: the firing pixel kicked vsp, the follower's gate sp_gate
+    followed through its gate capacitance, and vsp overshot. A 1 pF MIM on
+    sp_gate holds the gate, and the column bench gives no fault. Runs:
+    signoff sim trim and column at tt, slow and fast, before and after
+    (runs/uniform_light.md).
+
 2. Request line and level shifter
 =================================
 

@@ -7,9 +7,13 @@ dome-spike production trim
 
 The threshold code of each column is trimmed once in production and
 fused, so that a uniform reference light gives a set count on the
-column's reference pixel. The trim takes out the column's common error of
-C_int, the ladder tap and the comparator and readout delay. It does not
-take out the mismatch between the pixels of a column, which is the FPN.
+column's reference pixel. The search counts the reference pixel crossing
+alone, with the other 15 pixels locked, so it takes out the error of
+C_int, the ladder tap and the comparator and readout delay of that pixel
+crossing alone. In a frame under the same light all 16 pixels cross
+together, and the count comes out a few counts higher (section 6). The
+trim does not take out the mismatch between the pixels of a column, which
+is the FPN.
 The controller column_ctrl runs the search on chip, and the tester only
 sets the light, starts the search and reads the result.
 
