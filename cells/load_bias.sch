@@ -437,7 +437,7 @@ C {devices/lab_pin.sym} 2980 320 0 0 {name=l194 lab=sink_gate}
 C {devices/lab_pin.sym} 3020 350 0 0 {name=l195 lab=vss}
 C {devices/lab_pin.sym} 3020 320 0 0 {name=l196 lab=vss}
 T {follower bias, ten times the diode current
-(200 nA from vdd_periph)} 3060 270 0 0 0.2 0.2 {}
+(about 110 nA from vdd_periph)} 3060 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3400 480 0 0 {name=M50 L=4 W=1 nf=1 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -446,7 +446,7 @@ C {devices/lab_pin.sym} 3420 450 0 0 {name=l300 lab=vdd_periph}
 C {devices/lab_pin.sym} 3380 480 0 0 {name=l301 lab=bias_p}
 C {devices/lab_pin.sym} 3420 510 0 0 {name=l302 lab=sink_gate}
 C {devices/lab_pin.sym} 3420 480 0 0 {name=l303 lab=vdd_periph}
-T {2 nA into the sink diode,
+T {about 1 nA into the sink diode,
 which keeps the 100 sink units off vbn} 3460 430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3400 640 0 0 {name=M52 L=2 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -21,7 +21,7 @@ C {devices/lab_pin.sym} 20 -450 0 0 {name=l1 lab=bias_p}
 C {devices/lab_pin.sym} -20 -420 0 0 {name=l2 lab=vbn}
 C {devices/lab_pin.sym} 20 -390 0 0 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 20 -420 0 0 {name=l4 lab=vss}
-T {two units of 10 tail units, 4 nA} 60 -470 0 0 0.2 0.2 {}
+T {two legs of 10 tail units, about 2 nA} 60 -470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -420 0 0 {name=MB2 L=4 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -38,8 +38,8 @@ C {devices/lab_pin.sym} 820 -450 0 0 {name=l9 lab=vdd_periph}
 C {devices/lab_pin.sym} 780 -420 0 0 {name=l10 lab=bias_p}
 C {devices/lab_pin.sym} 820 -390 0 0 {name=l11 lab=tail}
 C {devices/lab_pin.sym} 820 -420 0 0 {name=l12 lab=vdd_periph}
-T {16 nA, so the line sees
-about 5 Mohm at slow} 860 -470 0 0 0.2 0.2 {}
+T {about 9 nA, so the line sees
+about 11 Mohm} 860 -470 0 0 0.2 0.2 {}
 T {input pair} -20 -260 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -160 0 0 {name=MP1 L=2 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -142,7 +142,87 @@ analysis time is spent loading the device models (ngspice rusage).
 4. The CI runs
 ==============
 
-The last CI run, on commit 51e3cd3 (the flow settings of runs/flow.md,
+The last CI run, on commit 343e8dc, took 1,699 s of wall time (28 minutes)
+and 10,478 s of user time (175 minutes) plus 112 s of system time on
+8 cores, from ``/usr/bin/time -v`` around ``.ci/run`` in a clean clone with
+an empty HOME and no other job on the machine. Its spec check of
+signoff/dome_spike.toml took 1,621 s and its faults 36 s. The following
+table gives each bench's runs, longest run and sum, as wall times of
+single runs (from each run folder's deck and log, with up to eight runs at
+once), and the CPU that the command benches print.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 18 14 20
+
+   * - Bench
+     - Runs
+     - Longest run
+     - Sum
+     - Own CPU figure
+   * - uniform
+     - 33
+     - 1,165 s (slow sample 7)
+     - 104 min
+     - 30 samples and 3 runs without mismatch (48 to 92 s)
+   * - column
+     - 3
+     - 420 s (slow)
+     - 20 min
+     -
+   * - trim
+     - 3
+     - 423 s (tt)
+     - 21 min
+     - 325 to 345 s a corner: search 136 to 172 s, frame 133 to 182 s
+   * - flow
+     - 1
+     - 407 s
+     - 7 min
+     - 1,222 s of user CPU on 8 threads
+   * - power
+     - 3
+     - 136 s (fast)
+     - 6 min
+     -
+   * - ladder
+     - 33
+     - 15 s
+     - 5 min
+     -
+   * - delay
+     - 3
+     - 56 s (slow)
+     - 3 min
+     -
+   * - model
+     - 3
+     - 21 s
+     - 1 min
+     - 19 to 23 s of block runs a corner
+   * - harvest, noise, stability
+     - 9
+     - 9 s
+     - 0.7 min
+     -
+   * - logic, frame_timeout (Icarus)
+     - 2
+     - 7 s
+     - 0.2 min
+     -
+
+The run meets 30 minutes of CI on 8 cores and 200 minutes of one thread.
+One run is over 15 minutes: slow sample 7 of the uniform bench found no
+operating point and ran 1,165 s before it ended, while the samples that
+converged took 48 to 260 s. The trim bench is about twice as long as
+before, because it now runs the frame at the found code and the model in
+it. The other single runs took about half to two thirds of their time in
+the run below, which shared the machine with another job; how much of the
+difference comes from the circuit was not measured.
+
+The CI run before it, on commit 51e3cd3, is described below.
+
+The CI run on commit 51e3cd3 (the flow settings of runs/flow.md,
 attempt 3), took 3,048 s of wall time (51 minutes) and 18,278 s of user
 time (305 minutes) on 8 cores, again with another job on two cores for
 most of it. Its spec check took 2,835 s and its faults 132 s, and every

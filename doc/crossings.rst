@@ -430,7 +430,7 @@ missing unit prefix; the crossings configuration now lists settle_us as
 printed, and the figures in the table are those that the runs printed.
 
 After section 6 the V_th buffer moved to vdd_periph and the vsp follower
-was raised to 200 nA (dome-spike design failures, items 1.24 and 3.11).
+was raised tenfold, to about 110 nA (dome-spike design failures, items 1.24 and 3.11).
 The stability and delay benches, which those blocks bear on, were run again
 at every crossed corner on commit 55eaf14; the ladder, harvest and noise
 benches were not. The table below gives their figures.

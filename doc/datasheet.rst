@@ -60,11 +60,11 @@ pixel         1 pF cap_mim_m3_1, reset and mode switches, SR latch and drivers o
               inverter, row and column request pull-downs
 load_bias     replica first stage and OTA on vdd_periph driving the load gate
               line vbp, the clamp line vcl, and the second-stage supply vsp
-              through a 200 nA follower
+              through a follower at about 110 nA
 vth_ladder    96 diode-connected pfet_01v8_lvt elements in separate n-wells,
               4-level tap tree, V_th = VDD (1 - (34 + code) / 96)
 vth_buffer    unity-gain OTA on vdd_periph, pfet pair with lvt cascodes on the
-              pair gates, 16 nA tail, driving the V_th line
+              pair gates, 9 nA tail, driving the V_th line
 tail_mirror   I_tail = I_ref / (1 + tail_code), 0.2 nA at code 3 and 0.8 nA
 pullup        precharge nfet and keeper on each request line
 level_shifter vdd_pix to vdd_periph, inverting, no static current
@@ -147,7 +147,7 @@ rst_n is asserted asynchronously and released through a two-flop
 synchroniser. After it the controller holds every pixel locked, so the
 whole column harvests, sets vth_code to the default code 8, and accepts
 start only after a power-up hold of 2^20 cycles (1.05 s at 1 MHz). The
-hold covers the ladder's settling after a supply ramp, 262 ms at the slow
+hold covers the ladder's settling after a supply ramp, 253 ms at the slow
 corner and 888 ms at sf and 0 C. start is synchronised and acts on its
 rising edge, and an edge during the hold starts a frame when the hold
 ends. On start the controller latches fuse_code onto vth_code, drops the
@@ -183,7 +183,148 @@ request, and subtracts its fixed synchroniser latency. The bit is kept if
 the count does not exceed trim_target. The next code up is then measured
 as well, and the code of the two whose count is closer to the target is
 given on trim_code, with trim_done high, for fusing. The column then
-harvests again. Section 10 gives the production procedure.
+harvests again. The search counts the reference pixel crossing alone, so
+a frame at the fused code under the same light, in which all 16 pixels
+cross together, counts a few cycles more (section 10). Section 10 gives
+the production procedure.
+
+6. Electrical characteristics
+=============================
+
+The three sign-off corners are given in the following table.
+
+====== ======= ======= ========== ====== ===============
+Corner Process vdd_pix vdd_periph Temp   Resistors, caps
+====== ======= ======= ========== ====== ===============
+tt     tt      0.45 V  1.80 V     27 C   typical
+slow   ss      0.40 V  1.98 V     0 C    high
+fast   ff      0.55 V  1.62 V     70 C   low
+====== ======= ======= ========== ====== ===============
+
+The following table gives every row of the specification at each corner,
+from spec/table.md and spec/values.csv of the CI run of ``.ci/run`` on
+commit 343e8dc (clean clone, empty HOME, 8 cores). In every transistor
+figure the pixel is the C-only extraction of its layout and every other
+block is its schematic (signoff words these "on the schematic"). The logic
+figures come from Icarus and the stock OpenROAD flow, and the model figures
+from the model and trim benches.
+
+========================================= ========== ========= ========= ========= =========== =================
+Characteristic                            Limit      tt        slow      fast      Source      Status
+========================================= ========== ========= ========= ========= =========== =================
+Column function, faults (50 pA to 5 nA)   0          0         0         0         extracted   met
+T_int error, 50 to 500 pA, spread         10%        6.57%     8.48%     8.57%     extracted   met
+T_int error, uniform 500 pA               10%        8.11%     10.14%    5.09%     extracted   missed at slow
+Untrimmed FPN at 500 pA, one sigma        4%         3.38 to   3.42 to   4.59 to   extracted,  missed
+                                                     4.79%     6.61%     6.41%     10 samples
+Coarsest tap step, worst of 10 samples    4%         3.12%     3.14%     3.07%     schematic   met
+Phase margin, worst loop                  60 deg     63.8 deg  78.8 deg  62.5 deg  extracted   met
+Comparator noise over gain                2 mV       0.337 mV  0.458 mV  0.492 mV  extracted   met
+Request delay at 1 nA, one pixel alone    20 us      31.23 us  39.85 us  26.98 us  extracted   missed
+Harvest share at 1 nA, V_EH 0.15 V        90%        99.95%    99.998%   97.76%    extracted   met
+Trimmed T_int error, search's last trial  4%         0%        0%        0.5%      extracted   met
+Trimmed T_int error, frame at trim code   4%         1.5%      0.5%      1.5%      extracted   met
+Untrimmed T_int error at 500 pA           reported   15.5%     16.0%     22.0%     extracted   reported
+Pixel-supply power, all sensing           4 nW (tt)  2.26 nW   1.86 nW   59.0 nW   extracted   met at tt
+Model against transistors, one pixel      3%         0.124%    0.176%    0.008%    model       met
+Model against transistors, trim frame     3%         1.13%     1.39%     1.32%     model       met
+Model order errors, 5 pA to 5 nA          0, stretch 0         0         0         model       met
+V_th line error at a 5 nA crossing        0.5%       0.054%    0.437%    0.053%    extracted   met
+Settling after a supply ramp              1,048.6 ms 1.25 ms   253.4 ms  0.08 ms   schematic   met
+Logic bench failures                      0          0                             Icarus      met
+Outputs unknown after reset               0          0                             Icarus      met
+Flow routing and DRC violations           0          0                             flow        met
+Worst setup or hold slack, 5% derate      0 ns                 0.468 ns  0.157 ns  flow        met
+========================================= ========== ========= ========= ========= =========== =================
+
+The first T_int row comes from the column bench, whose 16 photocurrents are
+spread from 50 pA to 5 nA with one at exactly 500 pA, so its pixels cross
+one after another. The second comes from the uniform bench without
+mismatch, where all 16 cross at once. The request delay comes from the
+delay bench, with one pixel at 1 nA and the other 15 absent; in the whole
+column, with other pixels crossing and being read out, it is longer (about
+50 us at slow for 500 pA under uniform light). The first trim row is the
+count of the search's own last trial, in which the other 15 pixels are
+locked and present on the trim bench only as their capacitance. The second
+is the frame of step 6 of the trim procedure, at the fused code under the
+same light with all 16 pixels on transistors and the controller in the
+run. The FPN row has no figure at slow and fast because 2 samples at slow
+and 1 at fast found no operating point; the figures given are those of the
+other samples (section 8). The power row is set at tt only, and the
+figures at slow and fast are given for information. The controller's own
+cases in Icarus (dim pixels served, reset, stuck and mute rows, order,
+fuse latch, time-out, start and event time) all end with no failure.
+
+7. Supply currents
+==================
+
+The idle currents with all 16 pixels sensing and none firing come from the
+power bench of the same CI run, averaged over 1 ms after reset release.
+The peripheral figure is the whole vdd_periph current of the bench: load_bias
+(about 110 nA of it in the vsp follower), the threshold buffer (11 nA), the
+pixels' latches and drivers, the level shifters and the kit buffers that
+the bench puts around the controller.
+
+============================== ========= ========= =========
+Supply                         tt        slow      fast
+============================== ========= ========= =========
+vdd_pix current, idle          5.01 nA   4.65 nA   107.3 nA
+vdd_pix power, idle            2.26 nW   1.86 nW   59.0 nW
+vdd_periph current, idle       143.7 nA  145.9 nA  395.9 nA
+vdd_pix current during reset,  -0.03 nA  -0.16 nA  0.11 nA
+above idle, each pixel
+============================== ========= ========= =========
+
+At fast the pixel supply current is dominated by the zero-bias leakage of
+the lvt devices at 70 C and by the ladder string, whose current follows
+the same leakage.
+
+8. Typical curves
+=================
+
+The curves below come from the same CI run, drawn by doc/plot_datasheet.py
+from its run folders. T_int against photocurrent is shown at the three
+corners against the equation with that corner's measured C_int and tap
+voltage. At high photocurrent the request delay adds to T_int, most at
+slow.
+
+.. image:: datasheet_tint.png
+
+The untrimmed FPN at 500 pA over the 10 mismatch samples of each corner is
+shown below. A cross marks a sample that found no operating point.
+
+.. image:: datasheet_fpn.png
+
+The request delay at 1 nA at the three corners is shown below.
+
+.. image:: datasheet_delay.png
+
+The trim search at 500 pA is shown below, with the code of each trial.
+
+.. image:: datasheet_trim.png
+
+The drawn pixel (2228.5 um2, with the 1 pF MIM over its devices) and the
+routed controller from the stock flow are shown below.
+
+.. image:: pixel_layout.png
+
+.. image:: column_ctrl_layout.png
+
+The model bench's own figures at the three corners, from the same CI run,
+are given in the following table. The model runs the column bench's frame
+(16 photocurrents from 50 pA to 5 nA) in about 0.09 s of CPU, against
+several hundred seconds for the transistor column bench (doc/bench_times.rst).
+
+=================================== ========== ========== ==========
+Model bench                         tt         slow       fast
+=================================== ========== ========== ==========
+T_int at 500 pA, model              460.72 us  465.50 us  487.19 us
+T_int at 500 pA, transistors        460.15 us  464.68 us  487.15 us
+T_int in the trim frame, model      400.08 us  405.60 us  399.00 us
+T_int in the trim frame, transistor 404.63 us  400.02 us  404.33 us
+Model CPU on the column frame       0.082 s    0.089 s    0.083 s
+CPU of the block runs               21.5 s     22.5 s     18.5 s
+=================================== ========== ========== ==========
 
 9. Column model
 ===============
@@ -234,127 +375,10 @@ photocurrent order or never reported, and runs the column bench's own
 frame to time the model. The model's defaults are the tt fit, so that a
 chip simulation without a parameter file runs at typical.
 
-6. Electrical characteristics
-=============================
-
-The three sign-off corners are given in the following table.
-
-====== ======= ======= ========== ====== ===============
-Corner Process vdd_pix vdd_periph Temp   Resistors, caps
-====== ======= ======= ========== ====== ===============
-tt     tt      0.45 V  1.80 V     27 C   typical
-slow   ss      0.40 V  1.98 V     0 C    high
-fast   ff      0.55 V  1.62 V     70 C   low
-====== ======= ======= ========== ====== ===============
-
-The following table gives every row of the specification at each corner,
-from spec/table.md and spec/values.csv of the CI run of ``.ci/run`` on
-commit 51e3cd3 (clean clone, empty HOME, 8 cores). In every transistor
-figure the pixel is the C-only extraction of its layout and every other
-block is its schematic (signoff words these "on the schematic"). The logic
-figures come from Icarus and the stock OpenROAD flow, and the model figures
-from the model bench.
-
-========================================= ========== ========= ========= ========= =========== =================
-Characteristic                            Limit      tt        slow      fast      Source      Status
-========================================= ========== ========= ========= ========= =========== =================
-Column function, faults (50 pA to 5 nA)   0          0         0         0         extracted   met
-T_int error, 50 to 500 pA                 10%        6.03%     9.27%     8.64%     extracted   met
-Untrimmed FPN at 500 pA, one sigma        4%         2.82 to   4.21 to   4.52 to   extracted,  missed
-                                                     4.97%     22.91%    8.70%     10 samples
-Coarsest tap step, worst of 10 samples    4%         3.09%     3.12%     3.02%     schematic   met
-Phase margin, worst loop                  60 deg     62.8 deg  78.0 deg  61.3 deg  extracted   met
-Comparator noise over gain                2 mV       0.355 mV  0.488 mV  0.519 mV  extracted   met
-Request delay at 1 nA                     20 us      30.14 us  38.39 us  24.91 us  extracted   missed
-Harvest share at 1 nA, V_EH 0.15 V        90%        99.95%    99.998%   97.76%    extracted   met
-Trimmed T_int error at 500 pA             4%         0.25%     1.50%     1.75%     extracted   met
-Untrimmed T_int error at 500 pA           reported   17.75%    19.00%    24.00%    extracted   reported
-Pixel-supply power, all sensing           4 nW (tt)  2.93 nW   1.99 nW   60.2 nW   extracted   met at tt
-Model against transistors, T_int 500 pA   3%         0.011%    0.271%    0.011%    model       met
-Model order errors, 5 pA to 5 nA          0, stretch 0         0         0         model       met
-V_th line error at a 5 nA crossing        0.5%       0.454%    1.510%    1.520%    extracted   missed
-Settling after a supply ramp              1,048.6 ms 1.29 ms   262.8 ms  0.30 ms   schematic   met
-Logic bench failures                      0          0                             Icarus      met
-Outputs unknown after reset               0          0                             Icarus      met
-Flow routing and DRC violations           0          0                             flow        met
-Worst setup or hold slack, 5% derate      0 ns                 0.468 ns  0.157 ns  flow        met
-========================================= ========== ========= ========= ========= =========== =================
-
-The FPN row has no figure at slow and fast because 2 samples at each found
-no operating point; the figures given are those of the other samples
-(section 8). The power row is set at tt only, and the figures at slow and
-fast are given for information. The controller's own cases in Icarus
-(dim pixels served, reset, stuck and mute rows, order, fuse latch, time-out,
-start and event time) all end with no failure.
-
-7. Supply currents
-==================
-
-The idle currents with all 16 pixels sensing and none firing come from the
-power bench of the same CI run, averaged over 1 ms after reset release.
-The peripheral figure is the whole vdd_periph current of the bench: load_bias,
-the pixels' latches and drivers, the level shifters and the kit buffers
-that the bench puts around the controller.
-
-============================== ========= ========= =========
-Supply                         tt        slow      fast
-============================== ========= ========= =========
-vdd_pix current, idle          6.51 nA   4.98 nA   109.5 nA
-vdd_pix power, idle            2.93 nW   1.99 nW   60.2 nW
-vdd_periph current, idle       34.5 nA   32.5 nA   288.9 nA
-vdd_pix current during reset,  -0.03 nA  -0.15 nA  0.11 nA
-above idle, each pixel
-============================== ========= ========= =========
-
-At fast the pixel supply current is dominated by the zero-bias leakage of
-the lvt devices at 70 C and by the ladder string, whose current follows
-the same leakage.
-
-8. Typical curves
-=================
-
-The curves below come from the same CI run, drawn by doc/plot_datasheet.py
-from its run folders. T_int against photocurrent is shown at the three
-corners against the equation with that corner's measured C_int and tap
-voltage. At high photocurrent the request delay adds to T_int, most at
-slow.
-
-.. image:: datasheet_tint.png
-
-The untrimmed FPN at 500 pA over the 10 mismatch samples of each corner is
-shown below. A cross marks a sample that found no operating point.
-
-.. image:: datasheet_fpn.png
-
-The request delay at 1 nA at the three corners is shown below.
-
-.. image:: datasheet_delay.png
-
-The trim search at 500 pA is shown below, with the code of each trial.
-
-.. image:: datasheet_trim.png
-
-The drawn pixel (2228.5 um2, with the 1 pF MIM over its devices) and the
-routed controller from the stock flow are shown below.
-
-.. image:: pixel_layout.png
-
-.. image:: column_ctrl_layout.png
-
-The model bench's own figures at the three corners, from the same CI run,
-are given in the following table. The model runs the column bench's frame
-(16 photocurrents from 50 pA to 5 nA) in about 0.27 s of CPU, against
-about 600 s for the transistor column bench at tt (doc/bench_times.rst),
-some 2,000 times faster.
-
-=================================== ========== ========== ==========
-Model bench                         tt         slow       fast
-=================================== ========== ========== ==========
-T_int at 500 pA, model              470.10 us  474.96 us  495.20 us
-T_int at 500 pA, transistors        470.15 us  476.25 us  495.15 us
-Model CPU on the column frame       0.267 s    0.252 s    0.290 s
-CPU of the block runs               60.7 s     75.3 s     64.3 s
-=================================== ========== ========== ==========
+The model treats each pixel alone: d(S) comes from one pixel crossing with
+the others absent, and nothing in the model loads the shared lines. In the
+trim bench's frame, where all 16 pixels cross together under 500 pA, it
+differs from the transistors by 1.1 to 1.4% (section 6).
 
 10. Production trim
 ===================
@@ -363,8 +387,10 @@ The threshold code is trimmed once per column under a uniform reference
 light of 500 pA per pixel, at 1 MHz, with trim_target at 400 counts and a
 settle count of 16,384 cycles, and trim_code is fused. doc/trim_procedure.rst
 gives the procedure, the origin of the settle count and the trim bench's
-trials. At the default code the reference count lies 17.75 to 24% above
-the target, and after trim within 0.25 to 1.75% of it.
+trials. At the default code the reference count lies 15.5 to 22% above the
+target. The search's last trial lies within 0.5% of it, and the frame at
+the fused code under the same light, with all 16 pixels crossing
+together, within 1.5% (406, 402 and 406 counts at tt, slow and fast).
 
 11. Open items
 ==============
@@ -372,19 +398,19 @@ the target, and after trim within 0.25 to 1.75% of it.
 The following rows are missed, and each stands in signoff/pending with its
 reason and its recorded attempts in runs/.
 
+- T_int under uniform light at slow. With all 16 pixels at 500 pA the
+  error is 10.14% at slow against 10%. One pixel alone takes about 42 us
+  from its crossing to its request there, 7.9% of T_int, but about 50 us
+  under uniform light, because the 16 second stages still pull vsp down by
+  about 10 mV as they near their trip together.
 - Request delay. The first stage needs 15 to 25 us to bring out1 from its
   clamp to the next stage's trip, and out1's wiring adds about 1.8 us per
-  fF, so the request takes 24.9 to 38.4 us against 20 us. It adds to every
-  T_int at high photocurrent (section 8).
-- Untrimmed FPN. 5 of the 10 samples at tt lie above 4%, slow and fast are
-  worse, single pixels fire far too early in some samples, and 4 of the 30
-  samples find no operating point.
-- V_th line error. 0.454% at tt meets 0.5%, but 1.51% at slow and 1.52% at
-  fast do not. At slow the tap is still settling from the code step as the
-  controller comes up.
+  fF, so the request takes 27.0 to 39.8 us for one pixel alone against
+  20 us, and longer in the whole column. It adds to every T_int at high
+  photocurrent (section 8).
+- Untrimmed FPN. 3 of the 10 samples at tt lie above 4%, slow and fast are
+  worse, and 3 of the 30 samples find no operating point.
 - Crossed corners. At sf, 0 C and 0.40 V load_bias has no loop gain and the
-  request takes 36.1 us, and at ff, 70 C and 0.40 V the pixel trips about
-  1 us before its crossing (doc/crossings.rst).
-- Verification time. The whole sign-off takes more than its budget of 200
-  minutes of one thread and 30 minutes of CI on 8 cores
-  (doc/bench_times.rst).
+  request takes 36.6 us, and at ff, 70 C and 0.40 V the pixel tripped
+  about 1 us before its crossing on the earlier buffer, which was not
+  looked at again (doc/crossings.rst).

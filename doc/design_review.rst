@@ -359,7 +359,7 @@ missed stands in signoff/pending.
      - Under uniform light the 16 tails pull V_th 7.5 mV low and vsp sags
        35 mV at slow, so requests come 20 us late.
      - serious
-     - Buffer on vdd_periph, 200 nA vsp follower, ladder one tap lower.
+     - Buffer on vdd_periph, tenfold vsp follower, ladder one tap lower.
      - tint_uniform (open at slow), trim_frame, model_frame
    * - 33
      - No column-bench pixel sat at 500 pA, where the T_int row ends; there

@@ -199,8 +199,9 @@ kept outside the project.
     never passed 25 mV. vsp is now driven by an lvt source follower (whose
     bias item 1.24 raised), at the density of its level diode in series
     with the replica, so the line keeps the replica's level at no load. At
-    20 nA it sagged by about 35 mV when all 16 pixels tripped. Runs: signoff sim uniform at tt without mismatch, before (no
-    firing) and after (every pixel fired, T_int 546.7 us); plain ngspice
+    about 11 nA it sagged by about 35 mV when all 16 pixels tripped. Runs:
+    signoff sim uniform at tt without mismatch, before (no firing) and
+    after (every pixel fired, T_int 546.7 us); plain ngspice
     copies of that run with vsp, vcl, out1 and out2 saved.
 
 1.21 One pixel fires early in a mismatch sample (open)
@@ -254,40 +255,46 @@ kept outside the project.
     Under a uniform 500 pA without mismatch every pixel requested 491.1 us
     after reset release at tt, 11.5% over the equation, and 524.4 us at
     slow (22.1%), while one pixel at 500 pA with the other 15 dark took
-    473.7 us at tt. Two shared lines were pulled by the 16 pixels together.
-    Each pixel's tail follows its integrating node down until the crossing
-    and draws about 4 pA from the V_th line through its input device, 65 pA
-    in all at slow, and the buffer on vdd_pix, biased at 0.36 nA there,
-    let the line fall 7.5 mV under the tap (2.2 mV at tt). As out1 nears
-    the trip, every second stage draws a few nanoamps from vsp, and the
-    20 nA follower let vsp sag by 35 mV, so out1 had to fall that much
-    further. The buffer now runs from vdd_periph with a pfet pair, lvt
-    cascodes on the pair gates and a 16 nA tail (11 Mohm closed loop), and
-    the vsp follower carries 200 nA from its own sink diode, so its 100
-    sink units stay off vbn. Under uniform light T_int is now 8.1% over the
-    equation at tt, 10.4% at slow and 5.1% at fast, and the V_th line row
-    is met. At slow vsp still sags by about 10 mV (item 1.25). A follower
-    at 400 nA let reset release kick sp_gate by 31 mV through its larger
+    473.7 us at tt. Two shared lines were pulled by the 16 pixels
+    together. Each pixel's tail follows its integrating node down until
+    the crossing and draws about 4 pA from the V_th line through its input
+    device, 65 pA in all at slow, and the buffer on vdd_pix, biased at
+    0.36 nA there, let the line fall 7.5 mV under the tap (2.2 mV at tt).
+    As out1 nears the trip, every second stage draws a few nanoamps from
+    vsp, and the follower, biased at about 11 nA, let vsp sag by 35 mV, so
+    out1 had to fall that much further. The buffer now runs from
+    vdd_periph with a pfet pair, lvt cascodes on the pair gates and a 9 nA
+    tail (11 Mohm closed loop), and the vsp follower carries about 110 nA
+    from its own sink diode, so its 100 sink units stay off vbn. With the
+    ladder and the sp_gate capacitor of item 1.26, T_int under uniform
+    light is 8.1% over the equation at tt, 10.1% at slow and 5.1% at fast,
+    and the V_th line row is met. At slow vsp still sags by about 10 mV
+    (item 1.25). A follower at about 210 nA, without the sp_gate
+    capacitor, let reset release kick sp_gate by 31 mV through its larger
     gate, and every resting pixel of the column bench at slow then fired
     with the 792 pA pixel. Runs: signoff sim uniform with --samples 0 and
     signoff sim column at tt, slow and fast; plain copies of the uniform
     deck with the shared lines saved, all 16 pixels at 500 pA against
-    pixel 0 alone (runs/uniform_light.md).
+    pixel 0 alone (runs/uniform_light.md); the CI run of .ci/run on commit
+    343e8dc.
 
 1.25 T_int at 500 pA at slow (open under uniform light)
     With one pixel at exactly 500 pA in the column bench (item 4.19) the
     T_int error at slow was 11.1% against 10%. The request follows the
     crossing by a nearly fixed time, 54 us at slow in the column, which
-    passes 10% of T_int near 450 pA. With the repair of item 1.24 the
-    column gives 8.8% at slow, but under a uniform 500 pA it gives 10.4%:
-    one pixel alone at slow takes about 47 us from its crossing to its
-    request, 9.5% of T_int, and vsp still sags by about 10 mV as all 16
-    second stages near their trip. Six trip units instead of eight, so out1
-    rests about 10 mV nearer the trip, gave 8.9% under uniform light but
-    made the 50 pA pixel fire 10.9% early at ff, 70 C, 0.55 V with
-    vdd_periph at 1.98 V (10.6% before), and seven with a 400 nA follower
-    made the column's resting pixels fire together at slow. Open. Runs:
-    runs/uniform_light.md.
+    passes 10% of T_int near 450 pA. With the repairs of items 1.24 and
+    1.26 the column gives 8.5% at slow, but under a uniform 500 pA it
+    gives 10.1%. One pixel alone at slow takes about 42 us from its
+    crossing to its request, 7.9% of T_int, but under uniform light about
+    50 us, because vsp still sags by about 10 mV as all 16 second stages
+    near their trip. Six trip units instead of eight, so out1 rests about
+    10 mV nearer the trip, gave 8.9% under uniform light but made the 50
+    pA pixel fire 10.9% early at ff, 70 C, 0.55 V with vdd_periph at 1.98
+    V (10.6% before), and seven with a stronger follower made the column's
+    resting pixels fire together at slow. Open. Runs:
+    runs/uniform_light.md, plain copies of the uniform deck at slow with
+    the shared lines saved on the netlists of commit 343e8dc, and the CI
+    run of .ci/run on that commit.
 
 1.26 Trim target out of reach at fast
     With the repair of item 1.24 the trim search ended on code 0 at fast,
@@ -473,7 +480,7 @@ kept outside the project.
     pair drains at the same level, and the offset is 0.9, 2.0 and -0.7 mV
     at tt, slow and fast. The loop has 87 deg of margin at every corner, and
     the pixel-supply power at tt fell from 2.93 to 2.26 nW while the
-    peripheral supply carries about 200 nA more. Runs: scratch decks of the
+    peripheral supply carries about 110 nA more. Runs: scratch decks of the
     buffer on the tail mirror at each corner; signoff sim stability, power
     and ladder at tt, slow and fast.
 

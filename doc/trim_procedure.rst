@@ -83,7 +83,9 @@ the steps of a search add up, because each trial starts before the string
 has absorbed the previous step. With 8,192 cycles a trial the worst path
 (codes 8, 12, 14, 15) ended 0.56% off, and with 16,384 cycles every path
 ends within 0.31%. At tt and fast a step recovers in 37 to 98 us.
-Recorded in runs/trim.md.
+Recorded in runs/trim.md. These recovery figures come from the
+threshold buffer on vdd_pix and the taps 35 to 50, and were not measured
+again on the present buffer and ladder.
 
 A search started after frames at fused code 14 or 15 would need up to
 17.1 ms at slow for its first trial, beyond the settle count. The trim is
@@ -92,27 +94,32 @@ therefore run before any frame, with vth_code at the reset code 8.
 6. Results of the trim bench
 ============================
 
-The trim bench simulates the drawn reference pixel at 500 pA (C-only
-extraction), the tail mirror, the ladder, the buffer, load_bias, the
-request lines with their pull-ups, level shifters and 0.7 pF each, the
-other 15 pixels as their capacitance on the shared lines, and column_ctrl
-through ngspice's d_cosim, doing the real search at 1 MHz with a target of
-400. The following table gives its trials at each corner, from
-`signoff sim signoff/dome_spike.toml trim --corner C` on the schematics of
-the other blocks.
+The trim bench runs the search on the drawn reference pixel at 500 pA
+(C-only extraction) with the tail mirror, the ladder, the buffer,
+load_bias, the request lines with their pull-ups, level shifters and
+0.7 pF each, the other 15 pixels as their capacitance on the shared lines,
+and column_ctrl through ngspice's d_cosim, doing the real search at 1 MHz
+with a target of 400. It then runs step 6: one frame of the whole column
+at the found code, all 16 pixels on transistors at 500 pA with the
+controller in the run, and the real-number model on the same frame. The
+following table gives its figures at each corner, from the CI run of
+``.ci/run`` on commit 343e8dc, on the schematics of the other blocks.
 
-====== ================================== ===== ========= ==========
-Corner Trials (code: count)               Code  Error     Untrimmed
-====== ================================== ===== ========= ==========
-tt     8: 471, 4: 430, 2: 410, 1: 399     1     0.25%     17.75%
-slow   8: 476, 4: 430, 2: 406, 1: 394     1     1.50%     19.00%
-fast   8: 496, 4: 452, 2: 429, 1: 418,    0     1.75%     24.00%
-       0: 407
-====== ================================== ===== ========= ==========
+====== ================================== ===== ========== ========== ==========
+Corner Trials (code: count)               Code  Last trial Step 6     Untrimmed
+====== ================================== ===== ========== ========== ==========
+tt     8: 462, 4: 421, 2: 400, 3: 411     2     0%         406, 1.5%  15.5%
+slow   8: 464, 4: 421, 2: 400, 3: 410     2     0%         402, 0.5%  16.0%
+fast   8: 488, 4: 444, 2: 421, 1: 409,    0     0.5%       406, 1.5%  22.0%
+       0: 398
+====== ================================== ===== ========== ========== ==========
 
-The trimmed count lies within 4% of the target at every corner. At the
-default code the count is 18 to 24% above the target, so the target of 400
-sits near the low end of the trim range, and at fast every bit is dropped
-and the range ends at code 0, 1.75% above the target. A part whose
-untrimmed count lies further than the trim range from the target ends at
-code 0 or 15 and is screened out in step 6.
+The frame of step 6 lies within 1.5% of the target at every corner, and 2
+to 8 counts above the search's last trial, because all 16 pixels cross
+together in it while the search counts the reference pixel alone. The
+model on the same frame gives 401, 406 and 399 counts, 1.1 to 1.4% from
+the transistors in T_int. At the default code the count is 15.5 to 22%
+above the target, so the target lies in the lower half of the trim range,
+and at fast the search ends on code 0, the bottom of the range, 0.5% under
+the target. A part whose untrimmed count lies further than the trim range
+from the target ends at code 0 or 15 and is screened out in step 6.

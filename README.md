@@ -23,28 +23,28 @@ The analog blocks are xschem schematics on the SKY130 kit, the pixel is also dra
  trim_code[3:0], trim_done <------------------------------------------------- column_ctrl
 ```
 
-The comparator in each pixel is an nfet_01v8_lvt pair (16 um2 a side) on a 0.2 nA tail, with a pfet_01v8_lvt current-source load (50 um2) on the shared gate line vbp. load_bias holds vbp from the 1.8 V domain with a replica first stage, so the load can be turned off harder than zero gate drive at fast and still carry half the tail at slow. A clamp holds out1 near the trip of the second stage before the crossing, and both the clamp line vcl and the second stage's supply vsp come from the same replica, so they track over the corners. vsp is driven by a source follower at 200 nA from vdd_periph and held by 3.2 pF, so that all 16 second stages can draw on it together under uniform light and one pixel's switching does not step the others' out1. The threshold buffer runs from vdd_periph as well, with a pfet input pair, lvt cascodes on the pair gates and a 16 nA tail, so that it holds the V_th line against the 16 tails, which follow their integrating nodes down and draw on the line through the input devices' gates.
+The comparator in each pixel is an nfet_01v8_lvt pair (16 um2 a side) on a 0.2 nA tail, with a pfet_01v8_lvt current-source load (50 um2) on the shared gate line vbp. load_bias holds vbp from the 1.8 V domain with a replica first stage, so the load can be turned off harder than zero gate drive at fast and still carry half the tail at slow. A clamp holds out1 near the trip of the second stage before the crossing, and both the clamp line vcl and the second stage's supply vsp come from the same replica, so they track over the corners. vsp is driven by a source follower at about 110 nA from vdd_periph, whose gate is held by 1 pF, and held by 3.2 pF, so that all 16 second stages can draw on it together under uniform light and one pixel's switching does not step the others' out1. The threshold buffer runs from vdd_periph as well, with a pfet input pair, lvt cascodes on the pair gates and a 9 nA tail, so that it holds the V_th line against the 16 tails, which follow their integrating nodes down and draw on the line through the input devices' gates.
 
 ## 2. Results
 
-The table below is spec/table.md of a run of `.ci/run` on commit 51e3cd3, in a clean clone with an empty HOME, which took 51 minutes and 305 minutes of user time on 8 cores (with another job on two of the cores for part of the run) and ended with exit status 0 (dome_spike SIGNOFF OPEN, pixel SIGNOFF PASS, all four planted faults caught, 164 tests passed). In the column benches the pixel is the C-only extraction of layout/pixel.tcl, and every other block is its schematic; signoff words each status of this configuration (of kind models) "on the schematic". The model rows come from the model bench, the logic rows from Icarus, and the flow rows from the stock OpenROAD flow. Every row that the run missed stands in signoff/pending with its reason. The FPN row has no figure because 4 of its 30 runs found no operating point; the 26 others gave 2.82 to 4.97% at tt, 4.21 to 22.91% at slow and 4.52 to 8.70% at fast (runs/fpn.md, attempt 6). doc/datasheet.rst gives every row at each corner, the supply currents and the typical curves.
+The table below is spec/table.md of a run of `.ci/run` on commit 343e8dc, in a clean clone with an empty HOME, which took 28 minutes of wall time and 177 minutes of user and system time on 8 cores and ended with exit status 0 (dome_spike SIGNOFF OPEN, pixel SIGNOFF PASS, all four planted faults caught, 224 tests passed). In the column benches the pixel is the C-only extraction of layout/pixel.tcl, and every other block is its schematic; signoff words each status of this configuration (of kind models) "on the schematic". The model rows come from the model and trim benches, the logic rows from Icarus, and the flow rows from the stock OpenROAD flow. Every row that the run missed stands in signoff/pending with its reason. The FPN row has no figure because 3 of its 30 runs found no operating point; the 27 others gave 3.38 to 4.79% at tt, 3.42 to 6.61% at slow and 4.59 to 6.41% at fast. doc/datasheet.rst gives every row at each corner, the supply currents and the typical curves.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Column function at typical, 50 pA to 5 nA (transistors) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Column function at every corner, 50 pA to 5 nA (transistors) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Worst T_int error against C_int(VDD - V_th)/I_ph, 50 to 500 pA (transistors) | at most 10 | 9.2697 | % | slow | 6.0341 | 9.2697 | met on the schematic |
+| Worst T_int error against C_int(VDD - V_th)/I_ph, 50 to 500 pA (transistors) | at most 10 | 8.5742 | % | fast | 6.5734 | 8.5742 | met on the schematic |
 | Untrimmed FPN at a uniform 500 pA, sigma over 16 pixels / mean T_int (transistors, mismatch) | at most 4 |  | % |  |  |  | not measured |
 | Stretch: untrimmed FPN of 2% (transistors, mismatch) | at most 2 |  | % |  |  |  | not measured (stretch) |
-| Coarsest V_th tap step over the 16 trim codes, as a share of VDD - V_th (transistors, mismatch) | at most 4 | 3.123 | % | slow sample 1 | 2.7395 | 3.123 | met on the schematic |
-| Worst phase margin of every feedback loop, at its real load (transistors) | at least 60 | 61.34 | deg | fast | 61.34 | 78.019 | met on the schematic |
-| Comparator output noise 1 Hz to 10 MHz over DC gain, an estimate from .noise (schematic) | at most 2 | 0.51879 | mV | fast | 0.35464 | 0.51879 | met on the schematic |
-| Threshold crossing to the 1.8 V row request edge at 1 nA (transistors) | at most 20 | 38.389 | us | slow | 24.905 | 38.389 | missed on the schematic |
+| Coarsest V_th tap step over the 16 trim codes, as a share of VDD - V_th (transistors, mismatch) | at most 4 | 3.1403 | % | slow sample 8 | 2.79 | 3.1403 | met on the schematic |
+| Worst phase margin of every feedback loop, at its real load (transistors) | at least 60 | 62.455 | deg | fast | 62.455 | 78.786 | met on the schematic |
+| Comparator output noise 1 Hz to 10 MHz over DC gain, an estimate from .noise (schematic) | at most 2 | 0.49194 | mV | fast | 0.33684 | 0.49194 | met on the schematic |
+| Threshold crossing to the 1.8 V row request edge at 1 nA (transistors) | at most 20 | 39.845 | us | slow | 26.98 | 39.845 | missed on the schematic |
 | Share of a locked pixel's 1 nA photocurrent delivered into V_EH at 0.15 V (transistors) | at least 90 | 97.761 | % | fast | 97.761 | 99.998 | met on the schematic |
-| Reference pixel T_int at 500 pA after trim, against the target count (transistors and controller) | at most 4 | 1.75 | % | fast | 0.25 | 1.75 | met on the schematic |
-| Reference pixel T_int error before trim, reported (transistors and controller) | no limit | 17.75 | % | tt | 17.75 | 24 | measured on the schematic (stretch) |
-| Pixel-supply power, all 16 pixels sensing, 0.45 V (transistors) | at most 4 | 2.9282 | nW | tt | 2.9282 | 2.9282 | met on the schematic |
-| Real-number model against the transistors, T_int at 500 pA | at most 3 | 0.27072 | % | slow | 0.010487 | 0.27072 | met on the schematic |
+| Reference pixel T_int at 500 pA after trim, against the target count (transistors and controller) | at most 4 | 0.5 | % | fast | 0 | 0.5 | met on the schematic |
+| Reference pixel T_int error before trim, reported (transistors and controller) | no limit | 15.5 | % | tt | 15.5 | 22 | measured on the schematic (stretch) |
+| Pixel-supply power, all 16 pixels sensing, 0.45 V (transistors) | at most 4 | 2.2565 | nW | tt | 2.2565 | 2.2565 | met on the schematic |
+| Real-number model against the transistors, T_int at 500 pA | at most 3 | 0.17632 | % | slow | 0.0081041 | 0.17632 | met on the schematic |
 | Stretch: pixels fire in photocurrent order from 5 pA to 5 nA (model) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic (stretch) |
 | Failures of the self-checking logic bench around the column model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -52,8 +52,11 @@ The table below is spec/table.md of a run of `.ci/run` on commit 51e3cd3, in a c
 | Worst setup or hold slack at the slow corner, 5% derate | at least 0 | 0.4675 | ns | tt | 0.4675 | 0.4675 | met |
 | Worst setup or hold slack at the fast corner, 5% derate | at least 0 | 0.1571 | ns | tt | 0.1571 | 0.1571 | met |
 | Pixels firing at 5.79 ms (50 pA, 0.55 V, code 15) and at 40 ms (5 pA) are reported before the frame time-out | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Ladder and V_th line settled after a supply ramp from zero, within the controller's power-up hold of 1048576 cycles at 1 MHz | at most 1048576 | 2.6285e+05 | us | slow | 295.55 | 2.6285e+05 | met on the schematic |
-| V_th line error 40 us after reset release, where a 5 nA pixel crosses, as a share of VDD - V_tap, all 16 pixels resetting (transistors) | at most 0.5 | 1.5202 | % | fast | 0.45441 | 1.5202 | missed on the schematic |
+| Ladder and V_th line settled after a supply ramp from zero, within the controller's power-up hold of 1048576 cycles at 1 MHz | at most 1048576 | 2.5337e+05 | us | slow | 77.2 | 2.5337e+05 | met on the schematic |
+| V_th line error 40 us after reset release, where a 5 nA pixel crosses, as a share of VDD - V_tap, all 16 pixels resetting (transistors) | at most 0.5 | 0.43681 | % | slow | 0.052817 | 0.43681 | met on the schematic |
+| Worst T_int error against C_int(VDD - V_th)/I_ph under a uniform 500 pA, without mismatch (transistors) | at most 10 | 10.139 | % | slow | 5.0925 | 10.139 | missed on the schematic |
+| Reference pixel T_int at 500 pA in a frame at the found code under the same light, all 16 pixels on transistors, against the target count (transistors and controller) | at most 4 | 1.5 | % | tt | 0.5 | 1.5 | met on the schematic |
+| Real-number model against the transistors, reference pixel T_int in that frame | at most 3 | 1.3942 | % | slow | 1.1256 | 1.3942 | met on the schematic |
 | Outputs known and harvesting during and after rst_n, whatever fuse_code holds | at most 0 | 0 |  | tt | 0 | 0 | met |
 | A row line that stays pulled low after its lock is served once and flagged | at most 0 | 0 |  | tt | 0 | 0 | met |
 | A row whose column request never comes is locked and flagged | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -65,22 +68,13 @@ The table below is spec/table.md of a run of `.ci/run` on commit 51e3cd3, in a c
 
 The drawn pixel's own configuration, signoff/pixel.toml, ended SIGNOFF PASS in the same run: no DRC error in either deck, LVS matched, 2228.5 um2, a leakage off V_n of 0.42, 0.64 and 2.45 pA at tt, slow and fast on the extraction, and its planted layout fault caught by LVS.
 
-The following table sets the rows that the drawn pixel moves beside the schematic's. The schematic figures come from `signoff sim signoff/dome_spike.toml BENCH --corner C` on commit 3f848b5, before the layout key was set and before vsp got its follower; the extracted figures come from the CI run above.
+The T_int row is measured in the column bench, whose 16 photocurrents are spread from 50 pA to 5 nA with one at exactly 500 pA, so that its pixels cross one after another. Under a uniform 500 pA, where every pixel crosses at once, the error is 8.11% at tt and 5.09% at fast but 10.14% at slow, which misses 10% (row tint_uniform). At slow one pixel alone takes about 42 us from its crossing to its request at 500 pA, 7.9% of T_int, but under uniform light about 50 us, because the 16 second stages still pull vsp down by about 10 mV when they approach their trip together.
 
-| Row | Schematic, tt / slow / fast | Extracted, tt / slow / fast |
-|---|---|---|
-| request_delay (at most 20 us) | 27.08 / 34.13 / 21.24 | 30.14 / 38.39 / 24.91 |
-| comparator_noise (at most 2 mV) | 0.329 / 0.403 / 0.414 | 0.355 / 0.488 / 0.519 |
-| harvest (at least 90%) | 99.95 / 99.998 / 97.76 | 99.95 / 99.998 / 97.76 |
-| stability (at least 60 deg) | 64.3 / 78.8 / 62.3 | 62.8 / 78.0 / 61.3 |
-| power at tt (at most 4 nW) | 2.86 | 2.93 |
-| vth_line (at most 0.5%) | 0.52 at tt | 0.454 / 1.510 / 1.520 |
-| function (faults) | not run | 0 / 0 / 0 |
-| tint_accuracy (at most 10%) | not run | 6.03 / 9.27 / 8.64 |
+The request delay of 31.2, 39.8 and 27.0 us at tt, slow and fast comes from the delay bench, with one pixel at 1 nA and the other 15 absent. In the whole column, with other pixels crossing and being read out, the delay is longer, about 50 us at slow for 500 pA under uniform light. The first stage must bring out1 from its clamp to the second stage's trip, and the comparator is drawn as one group, which keeps out1, out2 and detect_n at 2.7 to 3.6 fF of wiring in 2229 um2.
 
-The comparator's offset is 4.37 mV (one sigma over 10 samples at tt, schematic, `signoff sim ... comparator_noise --corner tt --samples 10`). Schematic column runs of this comparator were started with `--schematic` and ran past their 30-minute limit on a loaded machine, so the column rows have no schematic figure here.
+The trim row is the count of the search's own last trial, in which the other 15 pixels are locked and, on the trim bench, present only as their capacitance. The trim_frame row is the frame that the trim procedure runs at the fused code under the same light, with all 16 pixels on transistors and the controller in the run: it counts 406, 402 and 406 at tt, slow and fast, 1.5, 0.5 and 1.5% over the target of 400 and a few counts above the search, because all 16 pixels cross together. The real-number model treats each pixel alone. It agrees with one transistor pixel at 500 pA within 0.18%, and within 1.4% with the trim frame, where all 16 pixels cross together (row model_frame).
 
-The column now meets its function and T_int accuracy at tt, slow and fast on the extraction, with noise, harvest, stability, power, the ladder rows and the trim (1.75% worst after trim, 17.75 to 24% before). The real-number model agrees with the transistor pixel within 0.27% at 500 pA and runs the column bench's frame some 2,000 times faster, and the controller passes its logic bench, its reset test and the stock OpenROAD flow with positive slack at slow and fast. Three rows are missed. The request takes 24.9 to 38.4 us against 20 us, set by the first stage, whose out1 must travel from its clamp to the second stage's trip; the comparator is drawn as one group, which keeps out1, out2 and detect_n at 2.7 to 3.6 fF of wiring in 2229 um2. Under a uniform 500 pA every pixel fires since vsp got its follower, but FPN is 2.8 to 5.0% at tt and higher at slow and fast, where single pixels fire far too early in some mismatch samples. The V_th line error meets its 0.5% at tt only. doc/failures.rst keeps these with what is known of their causes, runs/ records the attempts, and doc/crossings.rst the crossed corners. The frame below is the column run at tt of the CI run, drawn by doc/plot_frame.py from its frame.txt: each pixel fires at its node's crossing of V_tap.
+Under uniform light all 16 tails, which follow their integrating nodes down, draw on the threshold line, and all 16 second stages draw on vsp. The threshold buffer therefore runs from vdd_periph with a 9 nA tail, the vsp follower at about 110 nA, and the ladder's taps sit one element lower than first drawn, so that the target lies inside the trim range at fast (doc/failures.rst 1.24 to 1.26). The V_th line error is now met at every corner. FPN misses 4% in 3 samples at tt and more at slow and fast, and 3 of the 30 samples find no operating point. doc/failures.rst keeps these with what is known of their causes, runs/ records the attempts, and doc/crossings.rst the crossed corners. The frame below is the column run at tt of the CI run, drawn by doc/plot_frame.py from its frame.txt: each pixel fires at its node's crossing of V_tap.
 
 ![One frame at tt](doc/column_frame_tt.png)
 
@@ -90,11 +84,11 @@ The controller routed by the stock flow is in doc/column_ctrl_layout.png (writte
 
 ## 3. Operation
 
-rst_n is asserted asynchronously and released through a two-flop synchroniser. After it the controller holds every pixel locked, so the whole column harvests, sets vth_code to the default code 8, and accepts start only after a power-up hold of 2^20 cycles (1.05 s at 1 MHz), sized from the ladder's settling after a supply ramp at the slow corner (262 ms with the n-well of every element) and at sf, 0 C (888 ms). start is synchronised and acts on its rising edge, and an edge that arrives during the hold starts a frame when the hold ends. On start the controller latches fuse_code onto vth_code, drops the lock lines, raises reset one cycle later for 8 cycles and precharges every request line.
+rst_n is asserted asynchronously and released through a two-flop synchroniser. After it the controller holds every pixel locked, so the whole column harvests, sets vth_code to the default code 8, and accepts start only after a power-up hold of 2^20 cycles (1.05 s at 1 MHz), sized from the ladder's settling after a supply ramp at the slow corner (253 ms with the n-well of every element) and at sf, 0 C (888 ms). start is synchronised and acts on its rising edge, and an edge that arrives during the hold starts a frame when the hold ends. On start the controller latches fuse_code onto vth_code, drops the lock lines, raises reset one cycle later for 8 cycles and precharges every request line.
 
 Each pixel that fires pulls its row line low. The controller synchronises the row requests and stores each row's frame time at the clock edge that first samples it, so event_time lies 0 to 1 cycle after the request edge. It grants the oldest pending row (the lowest row on a tie), waits for the column request, locks the pixel, and precharges that row's line and the column line. Release is judged only on samples taken after the precharge ends, and both lines must read released on 4 samples in a row (a four-phase handshake with bounded waits). The event is then reported. A row whose column request or release does not come within 32 cycles is locked anyway and reported with event_flag. A frame ends when every row is served, or at the top of the 16-bit frame timer (65.5 ms at 1 MHz), where the rows still pending are served and every pixel that has not fired is locked.
 
-A trim search starts on a rising edge of trim_start after the power-up hold, under a uniform reference light of 500 pA per pixel. Row 0 is the reference, and the other rows are locked again after each reset. For each bit of vth_code from the top, the controller sets the trial code, holds reset for 16,384 cycles so that the ladder and the V_th line recover from the code step at the slow corner, counts cycles from the release of reset to the reference's request, and keeps the bit if the count does not exceed trim_target. Of the last code kept and the next one up, the code whose count is closer to the target is given on trim_code, with trim_done high, for fusing. doc/trim_procedure.rst is the production procedure, and doc/datasheet.rst the datasheet.
+A trim search starts on a rising edge of trim_start after the power-up hold, under a uniform reference light of 500 pA per pixel. Row 0 is the reference, and the other rows are locked again after each reset. For each bit of vth_code from the top, the controller sets the trial code, holds reset for 16,384 cycles so that the ladder and the V_th line recover from the code step at the slow corner, counts cycles from the release of reset to the reference's request, and keeps the bit if the count does not exceed trim_target. Of the last code kept and the next one up, the code whose count is closer to the target is given on trim_code, with trim_done high, for fusing. The search therefore calibrates the reference pixel crossing alone. A frame at the fused code under the same light, in which all 16 pixels cross together, counts a few more cycles: 6, 2 and 8 more than the search's last trial at tt, slow and fast in the CI run of commit 343e8dc, all within 1.5% of the target. doc/trim_procedure.rst is the production procedure, and doc/datasheet.rst the datasheet.
 
 The controller has the following ports. Every signal is in the 1.8 V domain.
 

@@ -205,4 +205,4 @@ Under uniform light all 16 second stages trip together, and vsp, the node of loa
 | No. | Change | Figure | Run |
 |---|---|---|---|
 | 48 | vsp driven by an lvt source follower whose level diode sits in series with the replica second stages, and 3.2 pF on vsp so that one pixel's switching does not step the others' out1 (doc/failures.rst 1.22) | request_delay 30.14 / 38.39 / 24.91 us at tt / slow / fast; column 0 faults at every corner, T_int error 6.03 / 9.27 / 8.64% | the CI run of `.ci/run` on commit dce7968 |
-| 49 | the follower at 200 nA from its own sink diode (ten times the level diode's current, at its density), with the threshold buffer moved to vdd_periph, so that 16 pixels crossing together neither sag vsp by more than about 10 mV nor pull the V_th line (doc/failures.rst 1.24) | request_delay 31.34 / 41.14 / 27.00 us at tt / slow / fast; column T_int error with a pixel at 500 pA 6.51 / 8.76 / 8.49%; under uniform light 8.11 / 10.44 / 5.12% | `signoff sim signoff/dome_spike.toml delay`, `... column` and `... uniform --samples 0` at each corner on commit d6c5186 |
+| 49 | the follower at about 110 nA from its own sink diode (ten times the level diode's current, at its density), with the threshold buffer moved to vdd_periph, so that 16 pixels crossing together neither sag vsp by more than about 10 mV nor pull the V_th line (doc/failures.rst 1.24) | request_delay 31.34 / 41.14 / 27.00 us at tt / slow / fast; column T_int error with a pixel at 500 pA 6.51 / 8.76 / 8.49%; under uniform light 8.11 / 10.44 / 5.12% | `signoff sim signoff/dome_spike.toml delay`, `... column` and `... uniform --samples 0` at each corner on commit d6c5186 |

@@ -17,14 +17,14 @@ The following table gives the figures of the circuit of commit 2b3ffed, with the
 Plain copies of the uniform deck with the shared lines saved, one with all 16 pixels at 500 pA and one with pixel 0 alone at 500 pA and the other 15 at 5 pA, placed the cause. At tt pixel 0 requested 491.1 us after reset release in the uniform run and 473.7 us alone. The V_th line sat 2.2 mV under the tap during the whole integration (4.2 us later crossing), and the request followed the crossing 47.8 us later against 34.6 us alone. At slow the line sat 7.5 mV under the tap and the request came 73.4 us after the crossing against 51.2 us alone.
 
 - The 16 tails follow their integrating nodes down until the crossing, and each draws about 4 pA from the V_th line through its input device's gate (65 pA at slow, measured with a 0 V source between the buffer and the pixels). The buffer on vdd_pix, biased at 0.36 nA at slow, holds the line with about 110 Mohm.
-- As out1 nears the second stage's trip, every second stage draws up to a few nanoamps from vsp. The follower that drives vsp was biased at 20 nA, so with all 16 at once vsp sagged by 35 mV at tt and slow, and out1 had to fall that much further.
+- As out1 nears the second stage's trip, every second stage draws up to a few nanoamps from vsp. The follower that drives vsp was biased at about 11 nA, so with all 16 at once vsp sagged by 35 mV at tt and slow, and out1 had to fall that much further.
 
 ## Attempts
 
 | No. | Change | Figures | Run |
 |---|---|---|---|
-| 1 | vth_buffer moved to vdd_periph: a pfet input pair with lvt cascodes on the pair gates, an lvt nfet mirror and a 16 nA tail (11 Mohm closed-loop output resistance); vsp follower at 200 nA from its own sink diode | uniform 8.11 / 10.44 / 5.12%; column 6.51 / 8.76 / 8.49%; vth_line 0.058 / 0.379 / 0.049%; trim frame at fast 416 (4.0%) in `signoff sim ... trim --corner fast` on commit 807aebd, which has the same netlists, and 418 (4.5%) in the CI run of commit 55eaf14; the 50 pA pixel at ff, 70 C, 0.55 V and 1.98 V fires 9.66% early (10.55% before) | `signoff sim ... uniform --samples 0`, `... column`, `... power` at tt, slow and fast, `... trim --corner fast`, and the column bench at that crossed corner, on commit d6c5186 |
-| 2 | as 1 with the vsp follower at 400 nA (twenty units) | uniform 7.53 / 10.17 / 4.60%; trim frame 406 / 406 / 416 counts; but the column bench at slow gave 9 faults: reset release kicked sp_gate by 31 mV through the larger follower gate, vsp stayed 27 mV high for hundreds of microseconds, and when the 792 pA pixel fired at 310 us every resting pixel fired with it | on commit df1ac53 (reverted) |
+| 1 | vth_buffer moved to vdd_periph: a pfet input pair with lvt cascodes on the pair gates, an lvt nfet mirror and a 9 nA tail (11 Mohm closed-loop output resistance); vsp follower at about 110 nA (ten times its level diode's current) from its own sink diode | uniform 8.11 / 10.44 / 5.12%; column 6.51 / 8.76 / 8.49%; vth_line 0.058 / 0.379 / 0.049%; trim frame at fast 416 (4.0%) in `signoff sim ... trim --corner fast` on commit 807aebd, which has the same netlists, and 418 (4.5%) in the CI run of commit 55eaf14; the 50 pA pixel at ff, 70 C, 0.55 V and 1.98 V fires 9.66% early (10.55% before) | `signoff sim ... uniform --samples 0`, `... column`, `... power` at tt, slow and fast, `... trim --corner fast`, and the column bench at that crossed corner, on commit d6c5186 |
+| 2 | as 1 with the vsp follower at about 210 nA (twenty units) | uniform 7.53 / 10.17 / 4.60%; trim frame 406 / 406 / 416 counts; but the column bench at slow gave 9 faults: reset release kicked sp_gate by 31 mV through the larger follower gate, vsp stayed 27 mV high for hundreds of microseconds, and when the 792 pA pixel fired at 310 us every resting pixel fired with it | on commit df1ac53 (reverted) |
 | 3 | as 1 with six trip units in load_bias instead of eight, so out1 rests about 10 mV nearer the trip | uniform 7.39 / 8.87 / 3.83%; column 5.83 / 7.90 / 9.29%; trim frame at fast 413 (3.25%); delay bench at slow 39.0 us; comparator offset 4.74 mV sigma over 10 samples at tt (4.37 mV before); but the 50 pA pixel at ff, 70 C, 0.55 V and 1.98 V fires 10.89% early, worse than before | scratch configuration with the modified netlist (not kept) |
 | 4 | as 1 with seven trip units | uniform 10.14% at slow | scratch configuration (not kept) |
 | 5 | as 2 with a 1 pF MIM on sp_gate, so the follower gate's kick is divided down | uniform 10.02% at slow; column at slow 8.36%, no fault; load_bias margin 63.8 / 78.7 / 62.1 deg | scratch configuration (not kept) |
@@ -39,9 +39,9 @@ With attempt 1 the target lay at the bottom of the trim range at every corner, a
 | No. | Change | Search at code 0, frame at fast | Run |
 |---|---|---|---|
 | 1 | attempt 1 above | 409, 418 (4.5%); 410, 416 (4.0%) in a single run on the same netlists | CI run of `.ci/run` on commit 55eaf14; `signoff sim ... trim --corner fast` on commit 807aebd |
-| 2 | attempt 2 above (follower at 400 nA) | 410, 416 (4.0%) | `signoff sim ... trim --corner fast` on commit df1ac53 |
+| 2 | attempt 2 above (follower at about 210 nA) | 410, 416 (4.0%) | `signoff sim ... trim --corner fast` on commit df1ac53 |
 | 3 | attempt 3 above (six trip units) | 404, 413 (3.25%) | scratch configuration |
 | 4 | attempt 8 above (ladder one tap lower, 1 pF on sp_gate) | 398, 406 (1.5%); tt code 2, frame 406 (1.5%); slow code 2, frame 402 (0.5%); model in the frame 1.13 / 1.39 / 1.32% | `signoff sim ... trim` at tt, slow and fast with the netlists of commit 343e8dc |
 
-Attempt 8 of the first table is installed. Its request at slow still follows the crossing by about 47 us for one pixel alone at 500 pA, 9.5% of T_int, and a few microseconds more under uniform light, where vsp still sags by about 10 mV and vbn rises by 4 mV as all 16 second stages approach their trip. Attempts 3 and 6 show that out1 cannot rest nearer the trip without giving up margin against early and chained firing, and attempts 2 and 5 that the follower alone gains little at slow.
+Attempt 8 of the first table is installed. Its request at slow still follows the crossing by about 42 us for one pixel alone at 500 pA, 7.9% of T_int, and about 50 us under uniform light, where vsp still sags by about 10 mV and vbn rises by a few millivolts as all 16 second stages approach their trip (plain copies of the uniform deck at slow with the shared lines saved, all 16 pixels at 500 pA against pixel 0 alone, on the netlists of commit 343e8dc). Attempts 3 and 6 show that out1 cannot rest nearer the trip without giving up margin against early and chained firing, and attempts 2 and 5 that the follower alone gains little at slow.
 

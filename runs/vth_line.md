@@ -11,7 +11,7 @@ The attempts are listed below. Scratch runs are plain ngspice copies of the powe
 | 3 | cross-coupled pfet loads at 0.65 of a diode, loads W1 L4 and nfet mirror W1 L2 for fast internal poles, 1:1 outputs, 0.55 pF; buffer PM 64.4 / 77.9 / 88.3 deg, UGF 4.06 / 0.78 / 1.63 kHz; pixel supply 2.745 nW at tt | 0.313 / 1.840 / 1.439% | `signoff sim signoff/dome_spike.toml power --corner tt` (then slow, fast) and `... stability --corner tt` (then slow, fast) on commit e52ab84 |
 | 4 | as 3 with outputs at twice the diode current, loads W0.5 L2, nfet mirror W0.5 L1, 0.29 pF; buffer PM 74 deg at tt | 0.284% at tt, 1.37% at fast; with 0.55 pF 0.301% and 1.47% | scratch runs at tt and fast |
 | 5 | loads and sink mirror long (W0.42 L3, nfet W0.5 L4), cross-coupled at 0.57 of a diode, outputs at twice the diode current, 0.29 pF; buffer PM 70.3 / 79.3 / 84.1 deg, UGF 6.96 / 1.21 / 4.94 kHz; pixel supply 2.948 nW at tt | 0.275 / 1.827 / 0.221% | `signoff sim signoff/dome_spike.toml power --corner tt` (then slow, fast) and `... stability --corner tt` (then slow, fast) on commit e07884d |
-| 6 | buffer moved to vdd_periph: regular pfet pair W4 L2 with lvt pfet cascodes W4 L1 whose gates sit on the pair gates, lvt nfet mirror W2 L4, 16 nA tail from two 10-unit nfets on vbn through a pfet mirror, 0.29 pF; buffer PM 86.8 / 87.2 / 87.2 deg, closed-loop output resistance 11.7 / 10.5 / 12.3 Mohm; offset 0.9 / 2.0 / -0.7 mV; pixel supply 2.26 nW at tt | 0.058 / 0.379 / 0.049% (met) | `signoff sim signoff/dome_spike.toml power --corner tt` (then slow, fast) and `... stability --corner tt` (then slow, fast) on commit d6c5186 |
+| 6 | buffer moved to vdd_periph: regular pfet pair W4 L2 with lvt pfet cascodes W4 L1 whose gates sit on the pair gates, lvt nfet mirror W2 L4, 9 nA tail (2.2 nA through two 10-unit nfets on vbn through a pfet mirror, 0.29 pF; buffer PM 86.8 / 87.2 / 87.2 deg, closed-loop output resistance 11.7 / 10.5 / 12.3 Mohm; offset 0.9 / 2.0 / -0.7 mV; pixel supply 2.26 nW at tt | 0.058 / 0.379 / 0.049% (met) | `signoff sim signoff/dome_spike.toml power --corner tt` (then slow, fast) and `... stability --corner tt` (then slow, fast) on commit d6c5186 |
 
 Attempt 4 fails at fast because its short loads sit in triode there (V_SG of 20 to 30 mV), which makes the offset follow vbn. In a copy of the stability bench at fast, with a DC source swept between vbn and the buffer's vbn pin, the offset moves by 0.13 mV per mV, and 40 us after reset release vbn is still 16 mV above its settled value. The loads of attempt 5 bring this to 0.03 mV per mV. Longer loads help fast and cost slow, as the scratch runs of the following table show. They are variants of attempt 5 with the pfet load length changed, cross-coupled devices scaled with it, and 0.29 pF unless marked.
 
