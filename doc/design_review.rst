@@ -123,7 +123,7 @@ load, the ladder step with about 12 um2 of gate per element, the photodiode's
 forward loss of 2 to 4% at 70 C, and the pixel-supply power at typical.
 
 4. Review of the first circuit
-=============================
+==============================
 
 The first circuit was then read as netlists and waveforms: the delay bench
 probed at slow and fast, the comparator's devices characterised alone on
