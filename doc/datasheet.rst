@@ -366,8 +366,9 @@ row and column delay     row line starting to fall to req_row, and ack_row to re
                          in the 5 nA run
 ======================== ==================================================================
 
-The comparator trips 1 to 3 mV above the line at tt and up to 15 mV above
-it at fast at 5 pA, so d(S) is negative at the slowest slopes. The bench
+At 5 pA the comparator trips about 1.7 mV above the line at tt and 12.7 mV
+above it at fast (the fits of the CI run of commit 343e8dc), so d(S) is
+negative at the slowest slopes. The bench
 then simulates one transistor pixel at 500 pA with its lines and the
 shared parts and compares T_int, runs a 5 pA to 5 nA frame of the model
 with the real controller in Icarus and counts rows reported out of
