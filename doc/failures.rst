@@ -290,8 +290,9 @@ kept outside the project.
     near their trip. Six trip units instead of eight, so out1 rests about
     10 mV nearer the trip, gave 8.9% under uniform light but made the 50
     pA pixel fire 10.9% early at ff, 70 C, 0.55 V with vdd_periph at 1.98
-    V (10.6% before), and seven with a stronger follower made the column's
-    resting pixels fire together at slow. Open. Runs:
+    V (10.6% before). A follower at about 210 nA gave 9.1%, but the column
+    bench at slow then fired resting pixels together with a firing one, as
+    did seven trip units with that follower. Open. Runs:
     runs/uniform_light.md, plain copies of the uniform deck at slow with
     the shared lines saved on the netlists of commit 343e8dc, and the CI
     run of .ci/run on that commit.

@@ -31,6 +31,7 @@ Plain copies of the uniform deck with the shared lines saved, one with all 16 pi
 | 6 | as 5 with seven trip units | uniform 9.37% at slow; column at fast 8.88%; the 50 pA pixel at ff, 70 C, 0.55 V and 1.98 V 10.28% early; but the column bench at slow gave 13 faults, every resting pixel firing together at 154 us | scratch configuration (not kept) |
 | 7 | as 1 with the ladder taps one element lower (34 to 49), for the trim frame below | uniform 10.22% at slow; trim frame 408 / 402 / 406 counts; but the column bench at slow gave 4 faults, the three dimmest pixels firing with the 126 pA pixel at 1,711 us | `signoff sim ... uniform`, `... trim` and `... column` on the working tree of commit 23d680b |
 | 8 | as 7 with 1 pF on sp_gate, which holds the follower's gate when a firing pixel kicks vsp | uniform 8.11 / 10.14 / 5.09%; column 6.57 / 8.48 / 8.57% with no fault; the 50 pA pixel at ff, 70 C, 0.55 V and 1.98 V 9.77% early; load_bias margin 63.8 / 78.8 / 62.5 deg; vth_line 0.054 / 0.437 / 0.053% | scratch configuration with the netlists of commit 343e8dc |
+| 9 | as 8 with the vsp follower at about 210 nA (twenty units) | uniform 9.10% at slow; column at fast 8.67%; trim frame 400 (0%) at slow and 404 (1.0%) at fast; the 50 pA pixel at ff, 70 C, 0.55 V and 1.98 V 9.86% early; load_bias margin 63.8 / 78.8 / 62.5 deg; but the column bench at slow gave 12 faults, resting pixels firing together | scratch configuration with the netlists of commit 343e8dc and the follower changed (not kept) |
 
 ## Trim frame at fast
 
@@ -43,5 +44,5 @@ With attempt 1 the target lay at the bottom of the trim range at every corner, a
 | 3 | attempt 3 above (six trip units) | 404, 413 (3.25%) | scratch configuration |
 | 4 | attempt 8 above (ladder one tap lower, 1 pF on sp_gate) | 398, 406 (1.5%); tt code 2, frame 406 (1.5%); slow code 2, frame 402 (0.5%); model in the frame 1.13 / 1.39 / 1.32% | `signoff sim ... trim` at tt, slow and fast with the netlists of commit 343e8dc |
 
-Attempt 8 of the first table is installed. Its request at slow still follows the crossing by about 42 us for one pixel alone at 500 pA, 7.9% of T_int, and about 50 us under uniform light, where vsp still sags by about 10 mV and vbn rises by a few millivolts as all 16 second stages approach their trip (plain copies of the uniform deck at slow with the shared lines saved, all 16 pixels at 500 pA against pixel 0 alone, on the netlists of commit 343e8dc). Attempts 3 and 6 show that out1 cannot rest nearer the trip without giving up margin against early and chained firing, and attempts 2 and 5 that the follower alone gains little at slow.
+Attempt 8 of the first table is installed. Its request at slow still follows the crossing by about 42 us for one pixel alone at 500 pA, 7.9% of T_int, and about 50 us under uniform light, where vsp still sags by about 10 mV and vbn rises by a few millivolts as all 16 second stages approach their trip (plain copies of the uniform deck at slow with the shared lines saved, all 16 pixels at 500 pA against pixel 0 alone, on the netlists of commit 343e8dc). Attempts 3 and 6 show that out1 cannot rest nearer the trip without giving up margin against early and chained firing, and attempts 2, 5 and 9 that a stronger follower either gains little at slow or, where it brings the uniform figure under 10%, lets a firing pixel set off its resting neighbours at slow.
 
