@@ -211,7 +211,11 @@ once), and the CPU that the command benches print.
      - 0.2 min
      -
 
-The run meets 30 minutes of CI on 8 cores and 200 minutes of one thread.
+These single runs add up to 167 minutes (with the flow's wall time; 181
+minutes with its 20 minutes of CPU on 8 threads), close to the 175 minutes
+of user time of the whole run, whose processes also include the builds,
+the faults and the pixel's configuration. The run meets 30 minutes of CI
+on 8 cores and 200 minutes of one thread.
 One run is over 15 minutes: slow sample 7 of the uniform bench found no
 operating point and ran 1,165 s before it ended, while the samples that
 converged took 48 to 260 s. The trim bench is about twice as long as

@@ -476,8 +476,8 @@ The buffer's margin no longer depends on the corner. At sf_cold_low
 load_bias still has no unity-gain crossing, so the run gives neither
 margin. At ff_hot_low the delay bench now prints 3.2 us, because the
 buffer holds the bench's V_th line when the pixel fires instead of letting
-it fall by 10 mV; whether the pixel still trips before its crossing there
-was not looked at again.
+it fall by 10 mV, so the case is off signoff/pending; where the pixel
+trips against its crossing there was not measured again.
 
 7. Runs
 =======

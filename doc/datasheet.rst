@@ -148,7 +148,8 @@ synchroniser. After it the controller holds every pixel locked, so the
 whole column harvests, sets vth_code to the default code 8, and accepts
 start only after a power-up hold of 2^20 cycles (1.05 s at 1 MHz). The
 hold covers the ladder's settling after a supply ramp, 253 ms at the slow
-corner and 888 ms at sf and 0 C. start is synchronised and acts on its
+corner (schematic, CI run of commit 343e8dc) and 888 ms at sf and 0 C
+(schematic, crossed corners on commit dce7968, before the present buffer). start is synchronised and acts on its
 rising edge, and an edge during the hold starts a frame when the hold
 ends. On start the controller latches fuse_code onto vth_code, drops the
 lock lines, raises reset one cycle later for 8 cycles and precharges every
@@ -243,7 +244,8 @@ one after another. The second comes from the uniform bench without
 mismatch, where all 16 cross at once. The request delay comes from the
 delay bench, with one pixel at 1 nA and the other 15 absent; in the whole
 column, with other pixels crossing and being read out, it is longer (about
-50 us at slow for 500 pA under uniform light). The first trim row is the
+50 us at slow for 500 pA under uniform light, in plain copies of the
+uniform deck on the netlists of commit 343e8dc). The first trim row is the
 count of the search's own last trial, in which the other 15 pixels are
 locked and present on the trim bench only as their capacitance. The second
 is the frame of step 6 of the trim procedure, at the fused code under the
@@ -391,7 +393,8 @@ gives the procedure, the origin of the settle count and the trim bench's
 trials. At the default code the reference count lies 15.5 to 22% above the
 target. The search's last trial lies within 0.5% of it, and the frame at
 the fused code under the same light, with all 16 pixels crossing
-together, within 1.5% (406, 402 and 406 counts at tt, slow and fast).
+together, within 1.5% (406, 402 and 406 counts at tt, slow and fast;
+extracted pixel, CI run of commit 343e8dc).
 
 11. Open items
 ==============
@@ -403,7 +406,9 @@ reason and its recorded attempts in runs/.
   error is 10.14% at slow against 10%. One pixel alone takes about 42 us
   from its crossing to its request there, 7.9% of T_int, but about 50 us
   under uniform light, because the 16 second stages still pull vsp down by
-  about 10 mV as they near their trip together.
+  about 10 mV as they near their trip together (extracted pixel, plain
+  copies of the uniform deck on the netlists of commit 343e8dc,
+  runs/uniform_light.md).
 - Request delay. The first stage needs 15 to 25 us to bring out1 from its
   clamp to the next stage's trip, and out1's wiring adds about 1.8 us per
   fF, so the request takes 27.0 to 39.8 us for one pixel alone against
@@ -411,7 +416,6 @@ reason and its recorded attempts in runs/.
   photocurrent (section 8).
 - Untrimmed FPN. 3 of the 10 samples at tt lie above 4%, slow and fast are
   worse, and 3 of the 30 samples find no operating point.
-- Crossed corners. At sf, 0 C and 0.40 V load_bias has no loop gain and the
-  request takes 36.6 us, and at ff, 70 C and 0.40 V the pixel tripped
-  about 1 us before its crossing on the earlier buffer, which was not
-  looked at again (doc/crossings.rst).
+- Crossed corner sf, 0 C and 0.40 V. load_bias has no loop gain there and
+  the request takes 36.6 us (schematic, crossed corners on commit 55eaf14,
+  doc/crossings.rst).

@@ -236,7 +236,7 @@ kept outside the project.
     a plain ngspice copy of the slow run with vsp, vbn, vcl, vth and both
     pixels' out1 and out2 saved.
 
-1.23 Early trip at ff, 70 C and 0.40 V (open)
+1.23 Early trip at ff, 70 C and 0.40 V
     At the crossed corner ff_hot_low the delay bench printed -4.8 us. Its
     pixel trips while V_n is still about 1 mV above V_th: out1 leaves its
     clamp level of 0.27 V as V_n comes within 40 mV, the second stage
@@ -247,9 +247,13 @@ kept outside the project.
     clamp sits 80 mV above the replica's trip level there (0.27 against
     0.19 V), so the request delay at this corner depends on how soon the
     pair starts to steer, and the bench's crossing time is not reliable
-    when the line is kicked before it. Open. Run: a plain ngspice copy of
+    when the line is kicked before it. Run: a plain ngspice copy of
     signoff sim crossings/crossings.toml delay at ff_hot_low, commit
-    dce7968, with out1, out2, vsp, vcl, vbp and the replica saved.
+    dce7968, with out1, out2, vsp, vcl, vbp and the replica saved. With
+    the buffer of item 3.11 the line is no longer kicked and the delay
+    bench prints 3.2 us at this corner (signoff sim crossings/crossings.toml
+    delay at ff_hot_low on commit 55eaf14); where the pixel trips against
+    its crossing was not measured again.
 
 1.24 Requests delayed when every pixel crosses at once
     Under a uniform 500 pA without mismatch every pixel requested 491.1 us

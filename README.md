@@ -68,9 +68,9 @@ The table below is spec/table.md of a run of `.ci/run` on commit 343e8dc, in a c
 
 The drawn pixel's own configuration, signoff/pixel.toml, ended SIGNOFF PASS in the same run: no DRC error in either deck, LVS matched, 2228.5 um2, a leakage off V_n of 0.42, 0.64 and 2.45 pA at tt, slow and fast on the extraction, and its planted layout fault caught by LVS.
 
-The T_int row is measured in the column bench, whose 16 photocurrents are spread from 50 pA to 5 nA with one at exactly 500 pA, so that its pixels cross one after another. Under a uniform 500 pA, where every pixel crosses at once, the error is 8.11% at tt and 5.09% at fast but 10.14% at slow, which misses 10% (row tint_uniform). At slow one pixel alone takes about 42 us from its crossing to its request at 500 pA, 7.9% of T_int, but under uniform light about 50 us, because the 16 second stages still pull vsp down by about 10 mV when they approach their trip together.
+The T_int row is measured in the column bench, whose 16 photocurrents are spread from 50 pA to 5 nA with one at exactly 500 pA, so that its pixels cross one after another. Under a uniform 500 pA, where every pixel crosses at once, the error is 8.11% at tt and 5.09% at fast but 10.14% at slow, which misses 10% (row tint_uniform). At slow one pixel alone takes about 42 us from its crossing to its request at 500 pA, 7.9% of T_int, but under uniform light about 50 us, because the 16 second stages still pull vsp down by about 10 mV when they approach their trip together (extracted pixel, plain copies of the uniform deck at slow on the netlists of commit 343e8dc, runs/uniform_light.md).
 
-The request delay of 31.2, 39.8 and 27.0 us at tt, slow and fast comes from the delay bench, with one pixel at 1 nA and the other 15 absent. In the whole column, with other pixels crossing and being read out, the delay is longer, about 50 us at slow for 500 pA under uniform light. The first stage must bring out1 from its clamp to the second stage's trip, and the comparator is drawn as one group, which keeps out1, out2 and detect_n at 2.7 to 3.6 fF of wiring in 2229 um2.
+The request delay of 31.2, 39.8 and 27.0 us at tt, slow and fast comes from the delay bench, with one pixel at 1 nA and the other 15 absent. In the whole column, with other pixels crossing and being read out, the delay is longer, about 50 us at slow for 500 pA under uniform light (the same plain copies). The first stage must bring out1 from its clamp to the second stage's trip, and the comparator is drawn as one group, which keeps out1, out2 and detect_n at 2.7 to 3.6 fF of wiring in 2229 um2.
 
 The trim row is the count of the search's own last trial, in which the other 15 pixels are locked and, on the trim bench, present only as their capacitance. The trim_frame row is the frame that the trim procedure runs at the fused code under the same light, with all 16 pixels on transistors and the controller in the run: it counts 406, 402 and 406 at tt, slow and fast, 1.5, 0.5 and 1.5% over the target of 400 and a few counts above the search, because all 16 pixels cross together. The real-number model treats each pixel alone. It agrees with one transistor pixel at 500 pA within 0.18%, and within 1.4% with the trim frame, where all 16 pixels cross together (row model_frame).
 
@@ -84,11 +84,11 @@ The controller routed by the stock flow is in doc/column_ctrl_layout.png (writte
 
 ## 3. Operation
 
-rst_n is asserted asynchronously and released through a two-flop synchroniser. After it the controller holds every pixel locked, so the whole column harvests, sets vth_code to the default code 8, and accepts start only after a power-up hold of 2^20 cycles (1.05 s at 1 MHz), sized from the ladder's settling after a supply ramp at the slow corner (253 ms with the n-well of every element) and at sf, 0 C (888 ms). start is synchronised and acts on its rising edge, and an edge that arrives during the hold starts a frame when the hold ends. On start the controller latches fuse_code onto vth_code, drops the lock lines, raises reset one cycle later for 8 cycles and precharges every request line.
+rst_n is asserted asynchronously and released through a two-flop synchroniser. After it the controller holds every pixel locked, so the whole column harvests, sets vth_code to the default code 8, and accepts start only after a power-up hold of 2^20 cycles (1.05 s at 1 MHz), sized from the ladder's settling after a supply ramp at the slow corner (253 ms with the n-well of every element, schematic, CI run of commit 343e8dc) and at sf, 0 C (888 ms, schematic, crossed corners on commit dce7968). start is synchronised and acts on its rising edge, and an edge that arrives during the hold starts a frame when the hold ends. On start the controller latches fuse_code onto vth_code, drops the lock lines, raises reset one cycle later for 8 cycles and precharges every request line.
 
 Each pixel that fires pulls its row line low. The controller synchronises the row requests and stores each row's frame time at the clock edge that first samples it, so event_time lies 0 to 1 cycle after the request edge. It grants the oldest pending row (the lowest row on a tie), waits for the column request, locks the pixel, and precharges that row's line and the column line. Release is judged only on samples taken after the precharge ends, and both lines must read released on 4 samples in a row (a four-phase handshake with bounded waits). The event is then reported. A row whose column request or release does not come within 32 cycles is locked anyway and reported with event_flag. A frame ends when every row is served, or at the top of the 16-bit frame timer (65.5 ms at 1 MHz), where the rows still pending are served and every pixel that has not fired is locked.
 
-A trim search starts on a rising edge of trim_start after the power-up hold, under a uniform reference light of 500 pA per pixel. Row 0 is the reference, and the other rows are locked again after each reset. For each bit of vth_code from the top, the controller sets the trial code, holds reset for 16,384 cycles so that the ladder and the V_th line recover from the code step at the slow corner, counts cycles from the release of reset to the reference's request, and keeps the bit if the count does not exceed trim_target. Of the last code kept and the next one up, the code whose count is closer to the target is given on trim_code, with trim_done high, for fusing. The search therefore calibrates the reference pixel crossing alone. A frame at the fused code under the same light, in which all 16 pixels cross together, counts a few more cycles: 6, 2 and 8 more than the search's last trial at tt, slow and fast in the CI run of commit 343e8dc, all within 1.5% of the target. doc/trim_procedure.rst is the production procedure, and doc/datasheet.rst the datasheet.
+A trim search starts on a rising edge of trim_start after the power-up hold, under a uniform reference light of 500 pA per pixel. Row 0 is the reference, and the other rows are locked again after each reset. For each bit of vth_code from the top, the controller sets the trial code, holds reset for 16,384 cycles so that the ladder and the V_th line recover from the code step at the slow corner, counts cycles from the release of reset to the reference's request, and keeps the bit if the count does not exceed trim_target. Of the last code kept and the next one up, the code whose count is closer to the target is given on trim_code, with trim_done high, for fusing. The search therefore calibrates the reference pixel crossing alone. A frame at the fused code under the same light, in which all 16 pixels cross together, counts a few more cycles: 6, 2 and 8 more than the search's last trial at tt, slow and fast (extracted pixel, CI run of commit 343e8dc), all within 1.5% of the target. doc/trim_procedure.rst is the production procedure, and doc/datasheet.rst the datasheet.
 
 The controller has the following ports. Every signal is in the 1.8 V domain.
 
