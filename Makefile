@@ -107,13 +107,14 @@ signoff: all
 # signoff run at a time, so `make -k -j2 crossings` keeps to two cores and
 # still runs the other benches when one fails.
 CROSSINGS        := crossings/crossings.toml
-CROSSING_CORNERS := ss_cold_high ff_hot_low fs_hot_high fs_hot_low sf_cold_low tt_rc_high tt_rc_low
+CROSSING_CORNERS := ss_cold_high ff_hot_low ff_hot_high fs_hot_high fs_hot_low sf_cold_low tt_rc_high tt_rc_low
 CROSSING_BENCHES := ladder stability delay harvest comparator_noise
-CROSSING_RUNS    := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),$(BUILD)/crossings/$(corner)/$(bench)/spec/values.csv))
+CROSSING_RUNS    := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),$(BUILD)/crossings/$(corner)/$(bench)/spec/values.csv)) \
+                    $(BUILD)/crossings/ff_hot_high/trim/spec/values.csv
 
 crossings: $(CROSSING_RUNS)
 
-$(BUILD)/crossings/%/spec/values.csv: $(CROSSINGS) $(NETLISTS) $$(wildcard benches/$$(notdir $$*).sp)
+$(BUILD)/crossings/%/spec/values.csv: $(CROSSINGS) $(NETLISTS) $(LAYOUT) $(COSIM) $(TRIM_COSIM) $$(wildcard benches/$$(notdir $$*).sp)
 	@mkdir -p $(BUILD)/crossings
 	signoff sim $(CROSSINGS) $(notdir $*) --corner $(patsubst %/,%,$(dir $*)) --samples 0 \
 	    --out $(BUILD)/crossings/$* >$(BUILD)/crossings/$(subst /,_,$*).log 2>&1 \

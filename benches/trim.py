@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------
-# trim.py    trim search, then one frame at the trim code
+# trim.py    trim search, then frames at the trim code
 # ----------------------------------------------------------------
 
 import os
@@ -20,6 +20,7 @@ import trim_figures as tf  # noqa: E402
 
 DECK = ROOT / "benches" / "trim.sp"
 FRAME_DECK = ROOT / "benches" / "trim_frame.sp"
+FUSED_DECK = ROOT / "benches" / "fused_frame.sp"
 RTL = ROOT / "rtl" / "column_ctrl.sv"
 COSIM = ROOT / "build" / "cosim_trim" / "trim_ctrl_cosim.so"
 FRAME_COSIM = ROOT / "build" / "cosim" / "column_ctrl_cosim.so"
@@ -110,6 +111,23 @@ def frame(folder, header, netlist, library, code, vdd_periph):
     return tf.frame_figures(log, code, vdd_periph, params["t_max"], params["cosim_delay"]), cpu
 
 
+def fused_frame(folder, header, netlist, library, code, vdd_periph):
+    """The whole column at the trim code under the column bench's photocurrents."""
+    place = folder / "fused"
+    place.mkdir(exist_ok=True)
+    text = expand(FUSED_DECK.read_text())
+    cells = place / "kit_cells.spice"
+    cells.write_text(kit_cells(text, library))
+    deck = place / "run.sp"
+    deck.write_text(compose(text, header, netlist, cells, {"trim_code": code}))
+    log, cpu = run_spice(deck)
+    tap = place / cf.TAP_FILE
+    if not tap.is_file():
+        raise tf.BenchError(f"the fused frame wrote no {cf.TAP_FILE}")
+    params = cf.read_params(FUSED_DECK.read_text())
+    return tf.fused_frame_figures(log, params, tap.read_text(), code, vdd_periph), cpu
+
+
 def model_frame(folder, header, netlist, code, vdd, vdd_periph, corner, t_int):
     """The column model at the trim code, with parameters from block runs at this corner."""
     place = folder / "model"
@@ -147,6 +165,10 @@ def main():
         frame_result, frame_cpu = frame(folder, header, netlist, library, code, vdd_periph)
         result.update(frame_result)
 
+        # whole column at the trim code, 50 pA to 5 nA
+        fused_result, fused_cpu = fused_frame(folder, header, netlist, library, code, vdd_periph)
+        result.update(fused_result)
+
         # column model at the trim code
         model_result, blocks_cpu, model_cpu = model_frame(folder, header, netlist, code, vdd, vdd_periph, corner,
                                                           1e-6 * frame_result["t_int_frame_us"])
@@ -155,6 +177,7 @@ def main():
             "cpu_user_s": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime,
             "search_cpu_s": search_cpu,
             "frame_cpu_s": frame_cpu,
+            "fused_cpu_s": fused_cpu,
             "blocks_cpu_s": blocks_cpu,
             "model_cpu_s": model_cpu,
         })

@@ -177,6 +177,53 @@ def frame_figures(text, code, vdd_periph, t_max, delay, target=TARGET):
     return result
 
 
+def fused_frame_figures(text, params, tap, code, vdd_periph):
+    """Figures of the frame at trim_code under the column bench's photocurrents.
+
+    T_int of every pixel from 50 to 500 pA against C_int (VDD - V_th) / I_ph,
+    with C_int from the replica pixel and V_th the tap averaged up to that
+    pixel's firing (column_figures). params are the deck's, tap the text of
+    its frame_tap.txt. A pixel that fires twice or never, a row reported
+    twice, never or flagged, or rows reported out of photocurrent order void
+    the frame.
+    """
+    if TRANSIENT_OP in text:
+        raise BenchError("the fused frame's operating point did not converge and it started from a transient op")
+    lost = count_lost_steps(text)
+    if lost:
+        raise BenchError(f"{lost} fused frame time steps rejected after the controller had moved ({LOST_STEP!r})")
+    errors = spice_errors(text, FRAME_MAY_FAIL)
+    if errors:
+        raise BenchError(f"the fused frame reported: {errors[0]}")
+
+    values = cf.read_log(text)
+    applied = read_code(values, vdd_periph)
+    if applied != code:
+        raise BenchError(f"the fused frame ran at vth_code {applied}, not at trim_code {code}")
+    events = cf.read_events(text)
+    reported = [row for row, _ in events]
+    wrong = sorted(row for row in range(cf.ROWS) if reported.count(row) != 1)
+    if wrong:
+        raise BenchError(f"rows {wrong} were not reported exactly once in the fused frame")
+    flagged = sorted({row for row, _ in cf.read_events(text, "column_flag")})
+    if flagged:
+        raise BenchError(f"the controller flagged rows {flagged} in the fused frame")
+
+    result = cf.figures(values, params, events, failed=cf.read_failed(text), tap=cf.read_tap(tap))
+    if result["faults"]:
+        raise BenchError(f"{result['faults']} pixels did not fire exactly once in the fused frame")
+    if "tint_error_pct" not in result:
+        raise BenchError("the fused frame has no pixel from 50 to 500 pA")
+    iph = [params[f"iph{row}"] for row in range(cf.ROWS)]
+    disordered = sorted(cf.order_faults(iph, reported))
+    if disordered:
+        raise BenchError(f"rows {disordered} were reported out of photocurrent order in the fused frame")
+    fused = {"fused_tint_error_pct": result["tint_error_pct"]}
+    for row in range(cf.ROWS):
+        fused[f"fused_t_int{row}_us"] = result[f"t_int{row}_us"]
+    return fused
+
+
 def model_frame_figures(t_int, events, done, t_int_transistors):
     """Figures of the model's frame at trim_code against the transistors'.
 
