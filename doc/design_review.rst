@@ -343,7 +343,7 @@ the table below lists.
 ===========================================
 
 A reading of the column's figures against the rows that they stand for
-added two cases, which the table below lists. The row that is still
+added three cases, which the table below lists. The row that is still
 missed stands in signoff/pending.
 
 .. list-table::
@@ -367,3 +367,11 @@ missed stands in signoff/pending.
      - serious
      - Row 6 at exactly 500 pA, and the repair of case 32.
      - row tint_accuracy
+   * - 34
+     - At the fused code 0 at fast the 50 pA pixel fired 10.2% early, 11.8%
+       with vdd_periph at 1.98 V: the lvt regeneration device and the
+       cathode switch leak at 70 C.
+     - serious
+     - Cathode switch at L 4; load_bias replica carries half the
+       regeneration device's leakage.
+     - row tint_fused
