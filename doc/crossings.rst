@@ -45,6 +45,12 @@ nominal.
      - 1.98 V
      - 70 C
      - typical
+   * - ff_hot_high
+     - ff
+     - 0.55 V
+     - 1.98 V
+     - 70 C
+     - low
    * - fs_hot_high
      - fs
      - 0.55 V
@@ -479,7 +485,100 @@ buffer holds the bench's V_th line when the pixel fires instead of letting
 it fall by 10 mV, so the case is off signoff/pending; where the pixel
 trips against its crossing there was not measured again.
 
-7. Runs
+7. Drawn pixel and the fused-code crossing
+==========================================
+
+The crossings configuration now simulates the C-only extraction of the
+drawn pixel, as the sign-off configuration does, and holds the corner
+ff_hot_high (ff, 0.55 V, vdd_periph 1.98 V, 70 C), where the trim search
+fuses code 0. Every bench was run again at every crossed corner on the
+netlists of commit cdedcc1, with
+``signoff sim crossings/crossings.toml BENCH --corner NAME --samples 0``
+for each pair, seven at once, and the trim bench once at ff_hot_high
+(row tint_fused, which holds only there). The table below gives the rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 14
+
+   * - Corner
+     - ladder_step
+     - settle_us
+     - stability
+     - request_delay
+     - harvest
+     - noise_mv
+   * - ss_cold_high
+     - 2.941%
+     - 235,295
+     - 68.4 deg
+     - 36.14 us
+     - 99.998%
+     - 0.238
+   * - ff_hot_low
+     - 2.941%
+     - 70
+     - 83.9 deg
+     - 15.72 us
+     - 97.760%
+     - 0.446
+   * - ff_hot_high
+     - 2.941%
+     - 71
+     - 55.9 deg
+     - 26.06 us
+     - 97.760%
+     - 0.484
+   * - fs_hot_high
+     - 2.941%
+     - 61
+     - 86.7 deg
+     - 24.57 us
+     - 97.842%
+     - 0.810
+   * - fs_hot_low
+     - 2.941%
+     - 58
+     - 74.6 deg
+     - 33.91 us
+     - 97.842%
+     - 0.467
+   * - sf_cold_low
+     - 2.948%
+     - 849,061
+     - no figure
+     - 53.36 us
+     - 99.995%
+     - 0.247
+   * - tt_rc_high
+     - 2.941%
+     - 1,248
+     - 65.7 deg
+     - 32.01 us
+     - 99.951%
+     - 0.337
+   * - tt_rc_low
+     - 2.941%
+     - 1,246
+     - 60.2 deg
+     - 31.37 us
+     - 99.951%
+     - 0.337
+
+The trim bench at ff_hot_high fused code 0, and its frame at that code
+under the column bench's photocurrents gave 9.09% as the worst T_int error
+from 50 to 500 pA (the 50 pA pixel, early), so tint_fused is met there.
+The ladder, harvest and noise rows are met at every crossed corner and
+settle_us stays within the hold of 1,048,576 us. The stability row misses
+at ff_hot_high: the load_bias loop has 55.9 deg, and had 56.8 deg on the
+netlists of commit e5a3452, before this corner was crossed; the case stands
+in signoff/pending (crossing_ff_hot_high). At sf_cold_low load_bias still
+has no unity-gain crossing (crossing_sf_cold_low). On the drawn pixel the
+request delay is longer than on the schematic pixel of the sections
+above, and it misses 20 us at every crossed corner but ff_hot_low, as it
+does at the sign-off corners (row request_delay).
+
+8. Runs
 =======
 
 Each figure above names its run by corner and bench:

@@ -317,6 +317,30 @@ kept outside the project.
     signoff sim trim and column at tt, slow and fast, before and after
     (runs/uniform_light.md).
 
+1.27 Dim pixels early at the fused code at fast
+    At fast the trim search fuses code 0, the smallest swing of the range
+    (0.195 V at 0.55 V). In the column at that code the 50 pA pixel fired
+    10.2% early, and 11.8% with vdd_periph at 1.98 V, while every bench ran
+    at the reset code 8 only. At ff and 70 C the lvt regeneration device
+    M14 leaks into out1 with its gate near 0 V and starts regenerating as
+    out2 lifts, so out1 falls while the pair carries less than half the
+    tail: on the schematic the pixel requested with V_n 26 mV above the
+    line, and 1 mV above with M14 taken off out1. The cathode switch M2
+    leaked about 1.6 pA off V_n. M2 is now at L 4 (about 0.6 pA), and
+    load_bias's replica first stage carries an off lvt device of M14's
+    width at twice its length, so the load supplies about half of M14's
+    leakage. The column at code 0 gives 7.5% at fast and 9.1% at the 1.98 V
+    crossing. M14 gated by fired instead gave 3.8% there, but the delay
+    bench's request delay at fast rose from 27.0 to 40.9 us, because the
+    early trip had been shortening it; the replica device at M14's own
+    length added 3.3 us on the schematic. M2 at L 8 gave 9.9%, but four
+    pixels of the drawn column fired together at fast. At slow the fused
+    code is 2, where the 500 pA pixel's request delay of about 42 us is 12%
+    of T_int (row tint_fused, open at slow). Runs: scratch configurations
+    with the edited netlists and the drawn pixel (runs/fused_code.md);
+    signoff sim trim at tt, slow, fast and, in crossings/crossings.toml, at
+    ff_hot_high, on commit cdedcc1.
+
 2. Request line and level shifter
 =================================
 

@@ -8,7 +8,7 @@ On the netlists of commit e5a3452, the column bench with fuse_code 0 (a scratch 
 
 | Figure | fast | ff, 70 C, 0.55 V, 1.98 V |
 |---|---|---|
-| 50 pA pixel, T_int against the equation | 3425 cycles, 10.16% early (as reported with the fault) | 11.75% early (as reported with the fault) |
+| 50 pA pixel, T_int against the equation | 3421.6 us against 3808.4 us, 10.16% early (as reported with the fault; 3425 cycles in the scratch run) | 3360.9 us, 11.75% early (as reported with the fault) |
 | 50 pA pixel alone, no grant path (scratch deck), schematic pixel | 16.40% early, V_n 23.7 mV above the V_th line at the request | 17.75% early, 25.9 mV above |
 | the same, extracted pixel | | 11.56% early (with the grant path) |
 | request delay, delay bench | 26.98 us | |
@@ -32,4 +32,14 @@ Steps measured on the way, on the drawn pixel at fast with code 0: M2 at L 4 alo
 
 ## Final figures
 
-To be filled from the trim bench on commit cdedcc1.
+The trim bench on commit cdedcc1 (`signoff sim signoff/dome_spike.toml trim --corner C --samples 0` at tt, slow and fast, `signoff sim crossings/crossings.toml trim --corner ff_hot_high --samples 0`), which fuses code 2, 2, 0 and 0:
+
+| Figure | tt | slow | fast | ff, 70 C, 0.55 V, 1.98 V |
+|---|---|---|---|---|
+| tint_fused, worst T_int error 50 to 500 pA at the fused code | 8.08% | 11.98% (500 pA pixel, late) | 7.47% | 9.09% |
+| trim_frame | 2.5% | 1.5% | 3.75% | |
+| model_frame | 1.62% | 0.54% | 2.14% | |
+
+At slow the miss is the 500 pA pixel: its request follows its crossing by about 42 us, as in the delay bench (40.19 us at 1 nA), and at code 2 the swing is 0.146 V against 0.174 V at code 8, so the same delay is 12% of T_int there against 8.35% in the column bench at code 8. The base design gave no figure to compare at slow: the column bench at code 2 on the netlists of commit e5a3452 fired 7 pixels together (scratch run). None of the three attempts above changes the delay at slow by more than 1%, and no attempt aimed at slow is recorded.
+
+Other rows on commit cdedcc1: column bench tint_accuracy 6.53 / 8.35 / 6.19% with no fault, request delay 31.71 / 40.19 / 29.01 us, stability 63.1 / 78.4 / 61.3 deg, tint_uniform at slow 10.21% (10.14% before), model_agreement at tt 0.39%.
