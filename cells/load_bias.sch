@@ -97,15 +97,6 @@ C {devices/lab_pin.sym} -20 1280 0 0 {name=l34 lab=vdd_periph}
 C {devices/lab_pin.sym} 20 1310 0 0 {name=l35 lab=vcl}
 C {devices/lab_pin.sym} 20 1280 0 0 {name=l36 lab=vss}
 T {pixel clamp switch, held on} 60 1230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1440 0 0 {name=M53 L=2 W=0.42 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 1410 0 0 {name=l310 lab=out1}
-C {devices/lab_pin.sym} -20 1440 0 0 {name=l311 lab=vss}
-C {devices/lab_pin.sym} 20 1470 0 0 {name=l312 lab=vss}
-C {devices/lab_pin.sym} 20 1440 0 0 {name=l313 lab=vss}
-T {pixel regeneration device, off; twice its length, so the load carries about half its leakage at 70 C} 60 1390 0 0 0.2 0.2 {}
 T {trip reference} 580 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M9 L=14 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

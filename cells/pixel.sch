@@ -38,7 +38,7 @@ C {devices/lab_pin.sym} -20 160 0 0 {name=l4 lab=reset}
 C {devices/lab_pin.sym} 20 190 0 0 {name=l5 lab=pd_k}
 C {devices/lab_pin.sym} 20 160 0 0 {name=l6 lab=vss}
 T {reset, 1.8 V gate, negative Vgs when off} 60 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=M2 L=4 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=M2 L=1.2 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -46,7 +46,7 @@ C {devices/lab_pin.sym} 20 290 0 0 {name=l7 lab=pd_k}
 C {devices/lab_pin.sym} -20 320 0 0 {name=l8 lab=locked}
 C {devices/lab_pin.sym} 20 350 0 0 {name=l9 lab=vss}
 C {devices/lab_pin.sym} 20 320 0 0 {name=l10 lab=vss}
-T {cathode to ground, long so it leaks little into pd_k at 70 C} 60 270 0 0 0.2 0.2 {}
+T {cathode to ground, W/L 0.35 for low leakage} 60 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 480 0 0 {name=M3 L=4 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

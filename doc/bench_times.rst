@@ -142,6 +142,18 @@ analysis time is spent loading the device models (ngspice rusage).
 4. The CI runs
 ==============
 
+The CI run on commit 3da6b08, whose trim bench adds a frame at the found
+code under the column bench's photocurrents, took 2,946 s of wall time
+(49 minutes) and 18,977 s of user time (316 minutes) plus 171 s of system
+time on 8 cores, from ``/usr/bin/time -v`` around ``.ci/run`` in a clean
+clone with an empty HOME; its spec check took 2,839 s. Both budgets were
+missed. The trim bench's own CPU figures in separate runs of that circuit,
+eight at once, were 295 to 380 s for the search, 287 to 321 s for the
+frame under the search's light and 507 to 592 s for the frame at the
+found code. Where the rest of the rise over the run on commit 343e8dc
+comes from was not measured. The circuit of that run was reverted
+(dome-spike design failures, item 1.27), and no CI run was made after it.
+
 The last CI run, on commit 343e8dc, took 1,699 s of wall time (28 minutes)
 and 10,478 s of user time (175 minutes) plus 112 s of system time on
 8 cores, from ``/usr/bin/time -v`` around ``.ci/run`` in a clean clone with

@@ -492,7 +492,8 @@ The crossings configuration now simulates the C-only extraction of the
 drawn pixel, as the sign-off configuration does, and holds the corner
 ff_hot_high (ff, 0.55 V, vdd_periph 1.98 V, 70 C), where the trim search
 fuses code 0. Every bench was run again at every crossed corner on the
-netlists of commit cdedcc1, with
+netlists of commit cdedcc1, whose pixel and load_bias changes were later
+reverted (dome-spike design failures, item 1.27), with
 ``signoff sim crossings/crossings.toml BENCH --corner NAME --samples 0``
 for each pair, seven at once, and the trim bench once at ff_hot_high
 (row tint_fused, which holds only there). The table below gives the rows.
@@ -567,11 +568,12 @@ for each pair, seven at once, and the trim bench once at ff_hot_high
 
 The trim bench at ff_hot_high fused code 0, and its frame at that code
 under the column bench's photocurrents gave 9.09% as the worst T_int error
-from 50 to 500 pA (the 50 pA pixel, early), so tint_fused is met there.
+from 50 to 500 pA (the 50 pA pixel, early) on that circuit; on the present
+circuit the 50 pA pixel fires 11.75% early there, and tint_fused misses.
 The ladder, harvest and noise rows are met at every crossed corner and
 settle_us stays within the hold of 1,048,576 us. The stability row misses
-at ff_hot_high: the load_bias loop has 55.9 deg, and had 56.8 deg on the
-netlists of commit e5a3452, before this corner was crossed; the case stands
+at ff_hot_high: the load_bias loop has 55.9 deg, and 56.8 deg on the
+netlists of commit e5a3452, the present circuit; the case stands
 in signoff/pending (crossing_ff_hot_high). At sf_cold_low load_bias still
 has no unity-gain crossing (crossing_sf_cold_low). On the drawn pixel the
 request delay is longer than on the schematic pixel of the sections

@@ -416,6 +416,12 @@ reason and its recorded attempts in runs/.
   photocurrent (section 8).
 - Untrimmed FPN. 3 of the 10 samples at tt lie above 4%, slow and fast are
   worse, and 3 of the 30 samples find no operating point.
+- T_int at the fused code. At fast the trim search fuses code 0, the
+  smallest swing, and there the 50 pA pixel fires 10.16% early (11.75%
+  with vdd_periph at 1.98 V), because the lvt regeneration device and the
+  cathode switch leak at 70 C (row tint_fused, runs/fused_code.md).
 - Crossed corner sf, 0 C and 0.40 V. load_bias has no loop gain there and
-  the request takes 36.6 us (schematic, crossed corners on commit 55eaf14,
-  doc/crossings.rst).
+  the request takes 36.6 us (schematic pixel, crossed corners on commit
+  55eaf14, doc/crossings.rst).
+- Crossed corner ff, 70 C, 0.55 V with vdd_periph at 1.98 V. The load_bias
+  loop has a phase margin of 56.8 deg there against 60.

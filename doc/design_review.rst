@@ -372,6 +372,5 @@ missed stands in signoff/pending.
        with vdd_periph at 1.98 V: the lvt regeneration device and the
        cathode switch leak at 70 C.
      - serious
-     - Cathode switch at L 4; load_bias replica carries half the
-       regeneration device's leakage.
-     - row tint_fused
+     - Open: three attempts, none kept (runs/fused_code.md).
+     - row tint_fused (open)

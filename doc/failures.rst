@@ -326,20 +326,20 @@ kept outside the project.
     out2 lifts, so out1 falls while the pair carries less than half the
     tail: on the schematic the pixel requested with V_n 26 mV above the
     line, and 1 mV above with M14 taken off out1. The cathode switch M2
-    leaked about 1.6 pA off V_n. M2 is now at L 4 (about 0.6 pA), and
-    load_bias's replica first stage carries an off lvt device of M14's
-    width at twice its length, so the load supplies about half of M14's
-    leakage. The column at code 0 gives 7.5% at fast and 9.1% at the 1.98 V
-    crossing. M14 gated by fired instead gave 3.8% there, but the delay
-    bench's request delay at fast rose from 27.0 to 40.9 us, because the
-    early trip had been shortening it; the replica device at M14's own
-    length added 3.3 us on the schematic. M2 at L 8 gave 9.9%, but four
-    pixels of the drawn column fired together at fast. At slow the fused
-    code is 2, where the 500 pA pixel's request delay of about 42 us is 12%
-    of T_int (row tint_fused, open at slow). Runs: scratch configurations
-    with the edited netlists and the drawn pixel (runs/fused_code.md);
-    signoff sim trim at tt, slow, fast and, in crossings/crossings.toml, at
-    ff_hot_high, on commit cdedcc1.
+    leaked about 1.6 pA off V_n. M2 at L 4 with, in load_bias's replica
+    first stage, an off lvt device of M14's width at twice its length (so
+    the load supplies about half of M14's leakage) gave 7.5% at fast and
+    9.1% at the 1.98 V crossing in the column at code 0, but in the CI run
+    of commit 3da6b08 T_int under uniform light at tt rose from 8.1% to
+    12.4% (one pixel 18 us behind the other 15) and the V_th line error at
+    slow from 0.44% to 2.10%, so it was reverted. M14 gated by fired gave
+    3.8% at the crossing, but the delay bench's request delay at fast rose
+    from 27.0 to 40.9 us, because the early trip had been shortening it.
+    M2 at L 8 gave 9.9%, but four pixels of the drawn column fired
+    together at fast. The case is open (row tint_fused). Runs: scratch
+    configurations with the edited netlists and the drawn pixel, signoff
+    sim trim at tt, slow, fast and ff_hot_high on commit cdedcc1, and the
+    CI run of .ci/run on commit 3da6b08 (runs/fused_code.md).
 
 2. Request line and level shifter
 =================================

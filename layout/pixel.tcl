@@ -25,7 +25,7 @@ drc off
 
 set rows {
   {nfet vss {
-    {M2  nfet_01v8     0.42 4    pd_k         locked       vss}
+    {M2  nfet_01v8     0.42 1.2  pd_k         locked       vss}
     {M1  nfet_01v8     0.42 0.5  vdd_pix      reset        pd_k}
     {M6  nfet_01v8     0.42 0.15 tail         sensing      tail_switch}
     {M5  nfet_01v8     2    10   tail_switch  vbn          vss}

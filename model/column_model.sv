@@ -29,13 +29,13 @@ module column_model #(parameter string PARAM_FILE = "") (
     // ---------------------------------------------------------------- parameters
     // Defaults are the tt fit of the model bench, from the run
     // `signoff sim signoff/dome_spike.toml model --corner tt` of commit
-    // cdedcc1 on the drawn pixel. Voltages in V, C_int in F, currents in A,
+    // 23d680b on the drawn pixel. Voltages in V, C_int in F, currents in A,
     // slopes in V/s and delays in s. PARAM_FILE overrides every one of them.
     real vdd_pix      = 0.45;
-    real c_int        = 1.09376e-12;
-    real leakage      = 3.0126e-14;    // off V_n while sensing, adds to the photocurrent
-    real row_delay    = 1.3773e-07;    // row line starting to fall to req_row
-    real col_delay    = 6.559e-08;     // ack_row to req_col
+    real c_int        = 1.09317e-12;
+    real leakage      = 7.23272e-14;   // off V_n while sensing, adds to the photocurrent
+    real row_delay    = 8.673e-08;     // row line starting to fall to req_row
+    real col_delay    = 6.545e-08;     // ack_row to req_col
     int  delay_points = 4;
     real vth_level        [CODES];     // threshold line at each code, tap plus buffer offset
     real slope_point      [MAX_POINTS];
@@ -46,8 +46,8 @@ module column_model #(parameter string PARAM_FILE = "") (
     initial begin
         vth_level = '{0.290913, 0.286289, 0.281664, 0.277041, 0.272417, 0.267794, 0.263171, 0.258548,
                       0.253926, 0.249304, 0.244682, 0.240061, 0.235441, 0.23082,  0.226201, 0.221581};
-        slope_point      = '{4.59895, 45.7416, 457.168, 4571.43, 0.0, 0.0, 0.0, 0.0};
-        comparator_delay = '{-0.00040664, -1.10405e-05, 3.29297e-05, 2.33579e-05, 0.0, 0.0, 0.0, 0.0};
+        slope_point      = '{4.64002, 45.8047, 457.452, 4573.92, 0.0, 0.0, 0.0, 0.0};
+        comparator_delay = '{-0.000401406, -1.28646e-05, 3.24683e-05, 2.37483e-05, 0.0, 0.0, 0.0, 0.0};
         locked = '0;
         if (PARAM_FILE != "")
             read_parameters(PARAM_FILE);
