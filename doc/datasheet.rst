@@ -214,7 +214,8 @@ from the model and trim benches.
 Characteristic                            Limit      tt        slow      fast      Source      Status
 ========================================= ========== ========= ========= ========= =========== =================
 Column function, faults (50 pA to 5 nA)   0          0         0         0         extracted   met
-T_int error, 50 to 500 pA, spread         10%        6.57%     8.48%     8.57%     extracted   met
+T_int error, 50 to 500 pA, spread, code 8 10%        6.57%     8.48%     8.57%     extracted   met
+T_int error, 50 to 500 pA, fused code     10%        no figure no figure 10.16%    extracted   missed at fast
 T_int error, uniform 500 pA               10%        8.11%     10.14%    5.09%     extracted   missed at slow
 Untrimmed FPN at 500 pA, one sigma        4%         3.38 to   3.42 to   4.59 to   extracted,  missed
                                                      4.79%     6.61%     6.41%     10 samples
@@ -240,8 +241,15 @@ Worst setup or hold slack, 5% derate      0 ns                 0.468 ns  0.157 n
 
 The first T_int row comes from the column bench, whose 16 photocurrents are
 spread from 50 pA to 5 nA with one at exactly 500 pA, so its pixels cross
-one after another. The second comes from the uniform bench without
-mismatch, where all 16 cross at once. The request delay comes from the
+one after another, at the reset code 8. A trimmed part runs every frame at
+its fused code instead, which at fast is code 0, the smallest swing. The
+second row is the same spread at the fused code: its fast figure comes
+from a scratch copy of the column bench with fuse_code 0 on the netlists
+of commit e5a3452, the present circuit (runs/fused_code.md), where the
+50 pA pixel fires 10.16% early. The trim bench's frame at the fused code
+measures this row at each corner (row tint_fused), but no run on the
+present circuit kept a figure at tt and slow. The third T_int row comes
+from the uniform bench without mismatch, where all 16 cross at once. The request delay comes from the
 delay bench, with one pixel at 1 nA and the other 15 absent; in the whole
 column, with other pixels crossing and being read out, it is longer (about
 50 us at slow for 500 pA under uniform light, in plain copies of the

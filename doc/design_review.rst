@@ -368,9 +368,8 @@ missed stands in signoff/pending.
      - Row 6 at exactly 500 pA, and the repair of case 32.
      - row tint_accuracy
    * - 34
-     - At the fused code 0 at fast the 50 pA pixel fired 10.2% early, 11.8%
-       with vdd_periph at 1.98 V: the lvt regeneration device and the
-       cathode switch leak at 70 C.
+     - At fused code 0 at fast the 50 pA pixel fires 10.2% early (11.8%
+       at vdd_periph 1.98 V): regeneration device and cathode switch leak.
      - serious
-     - Open: three attempts, none kept (runs/fused_code.md).
+     - Open; three attempts, none kept (doc/failures.rst 1.27).
      - row tint_fused (open)

@@ -335,8 +335,9 @@ kept outside the project.
     slow from 0.44% to 2.10%, so it was reverted. M14 gated by fired gave
     3.8% at the crossing, but the delay bench's request delay at fast rose
     from 27.0 to 40.9 us, because the early trip had been shortening it.
-    M2 at L 8 gave 9.9%, but four pixels of the drawn column fired
-    together at fast. The case is open (row tint_fused). Runs: scratch
+    M2 at L 8 gave 9.9%, but four pixels of the drawn column fired within
+    one time step of 1 us at fast, a run not repeated with a smaller step,
+    and it was left out. The case is open (row tint_fused). Runs: scratch
     configurations with the edited netlists and the drawn pixel, signoff
     sim trim at tt, slow, fast and ff_hot_high on commit cdedcc1, and the
     CI run of .ci/run on commit 3da6b08 (runs/fused_code.md).

@@ -25,7 +25,7 @@ Each millivolt of early trip removed at fast lengthens the delay bench's request
 | No. | Change | Figures | Run |
 |---|---|---|---|
 | 1 | M14 regular Vt (L 1) with its gate on fired, so it regenerates only once the request has started | 50 pA alone at code 0: 3.77% early at the 1.98 V crossing, 2.55% at fast; request delay 33.36 / 41.52 / 40.86 us at tt / slow / fast (31.23 / 39.85 / 26.98 before); left out, because the request delay at fast rose by 51% | scratch configuration with the edited pixel drawn and extracted (scratch single-pixel deck, benches/delay.sp) |
-| 2 | M2 at L 8 | column at code 0: 9.85% at the 1.98 V crossing; but at fast rows 3, 6, 10 and 13 (232, 500, 315 and 171 pA) requested together 400.5 us after reset release, as the 500 pA pixel fired (3 faults); delay 31.79 / 40.30 / 27.14 us; left out. The same netlist on the schematic pixel and M2 at L 4 on the drawn pixel showed no such firing, so the drawn pixel at L 8 was not pursued | scratch configuration, column bench at code 0, delay bench |
+| 2 | M2 at L 8 | column at code 0: 9.85% at the 1.98 V crossing; but at fast rows 3, 6, 10 and 13 (232, 500, 315 and 171 pA) requested together 400.5 us after reset release, as the 500 pA pixel fired (3 faults), with the bench's 1 us maximum time step and not run again with a smaller one; delay 31.79 / 40.30 / 27.14 us; left out. The same netlist on the schematic pixel and M2 at L 4 on the drawn pixel showed no such firing, so the drawn pixel at L 8 was not pursued | scratch configuration, column bench at code 0, delay bench |
 | 3 | M2 at L 4, and in load_bias's replica first stage an off lvt device (gate and source on vss) of M14's width at twice its length on the replica's out1, so the load carries about half of M14's leakage | column at code 0: 7.50% at fast, 9.12% at the 1.98 V crossing, every pixel firing once and in order; delay 31.72 / 40.19 / 28.96 us (+1.6, +0.9, +7.3%); but in the CI run of commit 3da6b08 T_int under uniform light at tt rose to 12.36% (8.11% before: row 0 requested 483.9 us after reset release, 18 us after the other 15) and the V_th line error at slow to 2.10% (0.437% before, so that row no longer held); left out and reverted | scratch configuration with the same netlists as commit cdedcc1 (the replica device there carries diffusion areas) |
 
 Steps measured on the way, on the drawn pixel at fast with code 0: M2 at L 4 alone gave 8.63% and a delay of 26.96 us at fast; M2 at L 4 with the replica device at 1.5 times M14's length gave 7.21% at fast, 8.82% at the 1.98 V crossing and 29.47 us at fast (+9.2%). On the schematic pixel, the replica device at M14's own size took 1.8 points off the 50 pA error at fast and at the crossing but lengthened the delay at fast by 3.3 us (+23% there), and at L 2 and L 3 by 1.9 and 1.4 us.
@@ -40,8 +40,8 @@ The trim bench on commit cdedcc1 (`signoff sim signoff/dome_spike.toml trim --co
 | trim_frame | 2.5% | 1.5% | 3.75% | |
 | model_frame | 1.62% | 0.54% | 2.14% | |
 
-At slow the miss is the 500 pA pixel: its request follows its crossing by about 42 us, as in the delay bench (40.19 us at 1 nA), and at code 2 the swing is 0.146 V against 0.174 V at code 8, so the same delay is 12% of T_int there against 8.35% in the column bench at code 8. The base design gave no figure to compare at slow: the column bench at code 2 on the netlists of commit e5a3452 fired 7 pixels together (scratch run). None of the three attempts above changes the delay at slow by more than 1%, and no attempt aimed at slow is recorded.
+At slow the miss is the 500 pA pixel: its request follows its crossing by about 42 us, as in the delay bench (40.19 us at 1 nA), and at code 2 the swing is 0.146 V against 0.174 V at code 8, so the same delay is 12% of T_int there against 8.35% in the column bench at code 8. The base design has no figure at slow to compare. A scratch run of the column bench at code 2 on the netlists of commit e5a3452, with the bench's 1 us maximum time step, fired 7 pixels within one step; it was not run again with a smaller step, and several pixels firing within one step of 1 us can come from the step rather than the circuit, so that run gives no figure of the circuit at slow. None of the three attempts above changes the delay at slow by more than 1%, and no attempt aimed at slow is recorded.
 
 Other rows on commit cdedcc1: column bench tint_accuracy 6.53 / 8.35 / 6.19% with no fault, request delay 31.71 / 40.19 / 29.01 us, stability 63.1 / 78.4 / 61.3 deg, tint_uniform at slow 10.21% (10.14% before), model_agreement at tt 0.39%.
 
-The CI run of `.ci/run` on commit 3da6b08 (clean clone, empty HOME, 8 cores) ended with exit status 1: besides the rows above, the planted fault reset_switch_on_vsp did not apply to the changed layout/pixel.tcl, and the run took 49 minutes of wall time and 316 minutes of user time, against 30 and 200. The circuit of attempt 3 was reverted to that of commit e5a3452; tint_fused stays open, and the fused frame was not run on the reverted circuit.
+The CI run of `.ci/run` on commit 3da6b08 (clean clone, empty HOME, 8 cores) ended with exit status 1: besides the rows above, the planted fault reset_switch_on_vsp did not apply to the changed layout/pixel.tcl, and the run took 49 minutes of wall time and 316 minutes of user time, against 30 and 200. The circuit of attempt 3 was reverted to that of commit e5a3452, and tint_fused stays open. On the reverted circuit the fused frame has run only in the CI run of commit 72fd153, which passed in 2,931 s and whose figures are not kept.
