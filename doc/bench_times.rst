@@ -152,10 +152,17 @@ eight at once, were 295 to 380 s for the search, 287 to 321 s for the
 frame under the search's light and 507 to 592 s for the frame at the
 found code. Where the rest of the rise over the run on commit 343e8dc
 comes from was not measured. The circuit of that run was reverted
-(dome-spike design failures, item 1.27). The CI run of commit 72fd153,
-the reverted circuit, passed in 2,931 s of wall time (49 minutes, against
-30) on the machine that runs the project's CI; its output and CPU time
-are not kept.
+(dome-spike design failures, item 1.27).
+
+The CI run on commit 72fd153, the reverted circuit with the trim bench's
+frame at the found code, took 1,679 s of wall time (28 minutes) and
+10,705 s of user time (178 minutes) plus 133 s of system time on
+8 cores, from ``/usr/bin/time -v`` around ``.ci/run`` in a clean clone
+with an empty HOME and no other job on the machine; its spec check took
+1,591 s and its faults 45 s. The trim bench's frames at the found code
+printed 277, 285 and 230 s of CPU at tt, slow and fast. The machine that
+runs the project's CI passed the same commit in 2,931 s (49 minutes,
+against 30); its CPU time is not kept.
 
 The CI run on commit 343e8dc took 1,699 s of wall time (28 minutes)
 and 10,478 s of user time (175 minutes) plus 112 s of system time on

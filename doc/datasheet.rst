@@ -215,7 +215,7 @@ Characteristic                            Limit      tt        slow      fast   
 ========================================= ========== ========= ========= ========= =========== =================
 Column function, faults (50 pA to 5 nA)   0          0         0         0         extracted   met
 T_int error, 50 to 500 pA, spread, code 8 10%        6.57%     8.48%     8.57%     extracted   met
-T_int error, 50 to 500 pA, fused code     10%        no figure no figure 10.16%    extracted   missed at fast
+T_int error, 50 to 500 pA, fused code     10%        7.74%     11.14%    10.03%    extracted   missed
 T_int error, uniform 500 pA               10%        8.11%     10.14%    5.09%     extracted   missed at slow
 Untrimmed FPN at 500 pA, one sigma        4%         3.38 to   3.42 to   4.59 to   extracted,  missed
                                                      4.79%     6.61%     6.41%     10 samples
@@ -242,13 +242,13 @@ Worst setup or hold slack, 5% derate      0 ns                 0.468 ns  0.157 n
 The first T_int row comes from the column bench, whose 16 photocurrents are
 spread from 50 pA to 5 nA with one at exactly 500 pA, so its pixels cross
 one after another, at the reset code 8. A trimmed part runs every frame at
-its fused code instead, which at fast is code 0, the smallest swing. The
-second row is the same spread at the fused code: its fast figure comes
-from a scratch copy of the column bench with fuse_code 0 on the netlists
-of commit e5a3452, the present circuit (runs/fused_code.md), where the
-50 pA pixel fires 10.16% early. The trim bench's frame at the fused code
-measures this row at each corner (row tint_fused), but no run on the
-present circuit kept a figure at tt and slow. The third T_int row comes
+its fused code instead: code 2 at tt and slow, and code 0, the smallest
+swing, at fast. The second row is the same spread at the fused code, in
+the trim bench's frame at the code its search found (row tint_fused), from
+the CI run of ``.ci/run`` on commit 72fd153, whose circuit is that of the
+table. It misses at slow, where the 500 pA pixel is 11.14% late, and at
+fast, where the 50 pA pixel is 10.03% early (section 11). The third T_int
+row comes
 from the uniform bench without mismatch, where all 16 cross at once. The request delay comes from the
 delay bench, with one pixel at 1 nA and the other 15 absent; in the whole
 column, with other pixels crossing and being read out, it is longer (about
@@ -425,9 +425,11 @@ reason and its recorded attempts in runs/.
 - Untrimmed FPN. 3 of the 10 samples at tt lie above 4%, slow and fast are
   worse, and 3 of the 30 samples find no operating point.
 - T_int at the fused code. At fast the trim search fuses code 0, the
-  smallest swing, and there the 50 pA pixel fires 10.16% early (11.75%
-  with vdd_periph at 1.98 V), because the lvt regeneration device and the
-  cathode switch leak at 70 C (row tint_fused, runs/fused_code.md).
+  smallest swing, and there the 50 pA pixel fires 10.03% early, because
+  the lvt regeneration device and the cathode switch leak at 70 C. At slow
+  it fuses code 2, whose swing is 0.146 V against 0.174 V at code 8, so
+  the 500 pA pixel's request delay makes it 11.14% late (trim bench, CI
+  run of commit 72fd153; row tint_fused, runs/fused_code.md).
 - Crossed corner sf, 0 C and 0.40 V. load_bias has no loop gain there and
   the request takes 36.6 us (schematic pixel, crossed corners on commit
   55eaf14, doc/crossings.rst).
