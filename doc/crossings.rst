@@ -569,7 +569,8 @@ for each pair, seven at once, and the trim bench once at ff_hot_high
 The trim bench at ff_hot_high fused code 0, and its frame at that code
 under the column bench's photocurrents gave 9.09% as the worst T_int error
 from 50 to 500 pA (the 50 pA pixel, early) on that circuit; on the present
-circuit the 50 pA pixel fires 11.75% early there, and tint_fused misses.
+circuit the 50 pA pixel fires 11.75% early there (runs/fused_code.md,
+before the repair), and tint_fused misses.
 The ladder, harvest and noise rows are met at every crossed corner and
 settle_us stays within the hold of 1,048,576 us. The stability row misses
 at ff_hot_high: the load_bias loop has 55.9 deg, and 56.8 deg on the

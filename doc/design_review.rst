@@ -368,8 +368,9 @@ missed stands in signoff/pending.
      - Row 6 at exactly 500 pA, and the repair of case 32.
      - row tint_accuracy
    * - 34
-     - At fused code 0 at fast the 50 pA pixel fires 10.2% early (11.8%
-       at vdd_periph 1.98 V): regeneration device and cathode switch leak.
+     - At the fused code the 50 pA pixel fires 10.0% early at fast
+       (leaking regeneration device, cathode switch) and the 500 pA pixel
+       11.1% late at slow (request delay).
      - serious
-     - Open; three attempts, none kept (doc/failures.rst 1.27).
+     - Open; three attempts (doc/failures.rst 1.27).
      - row tint_fused (open)
