@@ -154,24 +154,16 @@ found code. Where the rest of the rise over the run on commit 343e8dc
 comes from was not measured. The circuit of that run was reverted
 (dome-spike design failures, item 1.27).
 
-The CI run on commit 72fd153, the reverted circuit with the trim bench's
-frame at the found code, took 1,679 s of wall time (28 minutes) and
-10,705 s of user time (178 minutes) plus 133 s of system time on
-8 cores, from ``/usr/bin/time -v`` around ``.ci/run`` in a clean clone
-with an empty HOME and no other job on the machine; its spec check took
-1,591 s and its faults 45 s. The trim bench's frames at the found code
-printed 277, 285 and 230 s of CPU at tt, slow and fast. The machine that
-runs the project's CI passed the same commit in 2,931 s (49 minutes,
-against 30); its CPU time is not kept.
-
-The CI run on commit 343e8dc took 1,699 s of wall time (28 minutes)
-and 10,478 s of user time (175 minutes) plus 112 s of system time on
-8 cores, from ``/usr/bin/time -v`` around ``.ci/run`` in a clean clone with
-an empty HOME and no other job on the machine. Its spec check of
-signoff/dome_spike.toml took 1,621 s and its faults 36 s. The following
-table gives each bench's runs, longest run and sum, as wall times of
-single runs (from each run folder's deck and log, with up to eight runs at
-once), and the CPU that the command benches print.
+The last CI run, on commit 4e8711d (the circuit of commit e5a3452, with
+the trim bench's frame at the found code), took 1,609 s of wall time
+(27 minutes) and 10,448 s of user time (174 minutes) plus 124 s of system
+time on 8 cores, from ``/usr/bin/time -v`` around ``.ci/run`` in a clean
+clone with an empty HOME and no other job on the machine, and passed. Its
+spec check of signoff/dome_spike.toml took 1,538 s. The following table
+gives each bench's runs, longest run and sum, as wall times of single runs
+(from the first to the last file written in each run folder, with up to
+eight runs at once on 8 cores, where one run takes about its own CPU
+time), and the CPU that the command benches print.
 
 .. list-table::
    :header-rows: 1
@@ -184,48 +176,49 @@ once), and the CPU that the command benches print.
      - Own CPU figure
    * - uniform
      - 33
-     - 1,165 s (slow sample 7)
-     - 104 min
-     - 30 samples and 3 runs without mismatch (48 to 92 s)
-   * - column
-     - 3
-     - 420 s (slow)
-     - 20 min
+     - 1,193 s (slow sample 7)
+     - 93.6 min
      -
    * - trim
      - 3
-     - 423 s (tt)
-     - 21 min
-     - 325 to 345 s a corner: search 136 to 172 s, frame 133 to 182 s
+     - 705 s (slow)
+     - 33.7 min
+     - 542 to 628 s a corner: search 148 to 171 s, frame 123 to 172 s,
+       frame at the found code 230 to 284 s, model blocks 18 to 24 s
+   * - column
+     - 3
+     - 349 s (slow)
+     - 16.8 min
+     -
    * - flow
      - 1
-     - 407 s
-     - 7 min
-     - 1,222 s of user CPU on 8 threads
-   * - power
-     - 3
-     - 136 s (fast)
-     - 6 min
-     -
+     - 401 s
+     - 6.7 min
+     - 1,197 s of user CPU on 8 threads
    * - ladder
      - 33
-     - 15 s
-     - 5 min
+     - 18 s
+     - 5.5 min
+     -
+   * - power
+     - 3
+     - 124 s (fast)
+     - 5.3 min
      -
    * - delay
      - 3
-     - 56 s (slow)
-     - 3 min
+     - 62 s (fast)
+     - 2.8 min
      -
    * - model
      - 3
-     - 21 s
-     - 1 min
-     - 19 to 23 s of block runs a corner
+     - 22 s (slow)
+     - 1.1 min
+     - 19 to 24 s of block runs a corner
    * - harvest, noise, stability
      - 9
-     - 9 s
-     - 0.7 min
+     - 10 s
+     - 0.8 min
      -
    * - logic, frame_timeout (Icarus)
      - 2
@@ -233,18 +226,21 @@ once), and the CPU that the command benches print.
      - 0.2 min
      -
 
-These single runs add up to 167 minutes (with the flow's wall time; 181
-minutes with its 20 minutes of CPU on 8 threads), close to the 175 minutes
-of user time of the whole run, whose processes also include the builds,
-the faults and the pixel's configuration. The run meets 30 minutes of CI
-on 8 cores and 200 minutes of one thread.
-One run is over 15 minutes: slow sample 7 of the uniform bench found no
-operating point and ran 1,165 s before it ended, while the samples that
-converged took 48 to 260 s. The trim bench is about twice as long as
-before, because it now runs the frame at the found code and the model in
-it. The other single runs took about half to two thirds of their time in
-the run below, which shared the machine with another job; how much of the
-difference comes from the circuit was not measured.
+These single runs add up to 166 minutes (with the flow's wall time; 180
+minutes with its 20 minutes of CPU on 8 threads), against 176 minutes of
+user and system time for the whole run, whose processes also include the
+builds, the faults and the pixel's configuration. The run meets 30 minutes
+of CI on 8 cores and 200 minutes of one thread. One run is over
+15 minutes: slow sample 7 of the uniform bench found no operating point
+and ran 1,193 s before it ended, while the 27 samples that converged took
+107 to 186 s and the three runs without mismatch 31 to 65 s; slow samples
+2 and 7 and fast sample 6 give no figure in row fpn.
+
+The CI run on commit 72fd153, the same circuit, took 1,679 s of wall time
+and 10,705 s of user time on this machine; the machine that runs the
+project's CI passed that commit in 2,931 s (49 minutes, against 30), and
+its CPU time is not kept. The CI run on commit 343e8dc, before the frame at
+the found code, took 1,699 s of wall time and 10,478 s of user time.
 
 The CI run before it, on commit 51e3cd3, is described below.
 

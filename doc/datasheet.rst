@@ -246,12 +246,10 @@ its fused code instead: code 2 at tt and slow, and code 0, the smallest
 swing, at fast. The second row is the same spread at the fused code, in
 the trim bench's frame at the code its search found (row tint_fused), from
 the CI run of ``.ci/run`` on commit 72fd153, whose circuit is that of the
-table. It misses at slow, where the 500 pA pixel is 11.14% late, and at
-fast, where the 50 pA pixel is 10.03% early (section 11). The third T_int
-row comes
-from the uniform bench without mismatch, where all 16 cross at once. The request delay comes from the
-delay bench, with one pixel at 1 nA and the other 15 absent; in the whole
-column, with other pixels crossing and being read out, it is longer (about
+table; it misses at slow and at fast (section 11). The third T_int row
+comes from the uniform bench without mismatch, where all 16 cross at once.
+The request delay comes from the delay bench, with one pixel at 1 nA and
+the other 15 absent; in the whole column, with other pixels crossing and being read out, it is longer (about
 50 us at slow for 500 pA under uniform light, in plain copies of the
 uniform deck on the netlists of commit 343e8dc). The first trim row is the
 count of the search's own last trial, in which the other 15 pixels are
@@ -427,9 +425,9 @@ reason and its recorded attempts in runs/.
 - T_int at the fused code. At fast the trim search fuses code 0, the
   smallest swing, and there the 50 pA pixel fires 10.03% early, because
   the lvt regeneration device and the cathode switch leak at 70 C. At slow
-  it fuses code 2, whose swing is 0.146 V against 0.174 V at code 8, so
-  the 500 pA pixel's request delay makes it 11.14% late (trim bench, CI
-  run of commit 72fd153; row tint_fused, runs/fused_code.md).
+  it fuses code 2, whose swing is smaller than at code 8, so the 500 pA
+  pixel's request delay makes it 11.14% late (trim bench, extracted pixel,
+  CI run of commit 72fd153; row tint_fused, runs/fused_code.md).
 - Crossed corner sf, 0 C and 0.40 V. load_bias has no loop gain there and
   the request takes 36.6 us (schematic pixel, crossed corners on commit
   55eaf14, doc/crossings.rst).

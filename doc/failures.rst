@@ -339,8 +339,8 @@ kept outside the project.
     one time step of 1 us at fast, a run not repeated with a smaller step,
     and it was left out. On the present circuit the trim bench's frame at
     the fused code gives 10.03% at fast, and 11.14% at slow, where code 2
-    leaves the 500 pA pixel late by its request delay (CI run of commit
-    72fd153). The case is open (row tint_fused). Runs: scratch
+    leaves the 500 pA pixel late by its request delay (extracted pixel,
+    CI run of commit 72fd153). The case is open (row tint_fused). Runs: scratch
     configurations with the edited netlists and the drawn pixel, signoff
     sim trim at tt, slow, fast and ff_hot_high on commit cdedcc1, and the
     CI runs of .ci/run on commits 3da6b08 and 72fd153 (runs/fused_code.md).

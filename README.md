@@ -68,7 +68,7 @@ The table below is spec/table.md of a run of `.ci/run` on commit 343e8dc, in a c
 
 The drawn pixel's own configuration, signoff/pixel.toml, ended SIGNOFF PASS in the same run: no DRC error in either deck, LVS matched, 2228.5 um2, a leakage off V_n of 0.42, 0.64 and 2.45 pA at tt, slow and fast on the extraction, and its planted layout fault caught by LVS.
 
-The table predates row tint_fused, which the trim bench now measures in a frame at the fused code under the column bench's photocurrents. The CI run of commit 72fd153, on the circuit of the table, gave 7.74%, 11.14% and 10.03% at tt, slow and fast: at fast the search fuses code 0, where the 50 pA pixel fires early, and at slow code 2, where the 500 pA pixel's request delay makes it late. The row stands open in signoff/pending with three recorded attempts (runs/fused_code.md).
+The table predates row tint_fused, which the trim bench now measures in a frame at the fused code under the column bench's photocurrents. The CI run of commit 72fd153, on the circuit of the table, gave (extracted pixel) 7.74%, 11.14% and 10.03% at tt, slow and fast: at fast the search fuses code 0, where the 50 pA pixel fires early, and at slow code 2, where the 500 pA pixel's request delay makes it late. The row stands open in signoff/pending with three recorded attempts (runs/fused_code.md).
 
 The T_int row is measured in the column bench, whose 16 photocurrents are spread from 50 pA to 5 nA with one at exactly 500 pA, so that its pixels cross one after another. Under a uniform 500 pA, where every pixel crosses at once, the error is 8.11% at tt and 5.09% at fast but 10.14% at slow, which misses 10% (row tint_uniform). At slow one pixel alone takes about 42 us from its crossing to its request at 500 pA, 7.9% of T_int, but under uniform light about 50 us, because the 16 second stages still pull vsp down by about 10 mV when they approach their trip together (extracted pixel, plain copies of the uniform deck at slow on the netlists of commit 343e8dc, runs/uniform_light.md).
 

@@ -48,7 +48,7 @@ The CI run of `.ci/run` on commit 3da6b08 (clean clone, empty HOME, 8 cores) end
 
 ## Figures of the present circuit
 
-The CI run of `.ci/run` on commit 72fd153 (the netlists of commit e5a3452; clean clone, empty HOME, 8 cores) passed, with the trim bench fusing codes 2, 2 and 0 at tt, slow and fast. Each pixel's error in the frame at the fused code, from the run's fused/run.log and frame_tap.txt, is:
+The CI run of `.ci/run` on commit 72fd153 (the netlists of commit e5a3452; clean clone, empty HOME, 8 cores) passed, with the trim bench fusing codes 2, 2 and 0 at tt, slow and fast. Each pixel's signed error in the frame at the fused code (negative is early), computed from the run's fused/run.log and frame_tap.txt with the bench's own comparison in benches/column_figures.py, is:
 
 | Photocurrent | tt | slow | fast |
 |---|---|---|---|
